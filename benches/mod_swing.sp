@@ -1,0 +1,71 @@
+mod_swing: peak second-integrator swing at full scale, with adaptation and without
+* Stretch row swing_reduction. Two modulators in one run, fed from the same bench sources:
+* xa adapts (adapt_en = 1), xn holds the extra capacitor out (adapt_en = 0). Condition fsr, vin_fs.
+* estam/mod_swing.py compares the peaks of v2 over the settled window (cycles 300 to 428).
+.include $ROOT/cells/int1.spice
+.include $ROOT/cells/int2.spice
+.include $ROOT/cells/window.spice
+.include $ROOT/cells/estam.spice
+
+vsup vsrc 0 pwl(0 0 1u {vdd})
+rsupa vsrc vdda 1
+rsupn vsrc vddn 1
+vrp vrps 0 {vrefp}
+rrpa vrps vrefpa 100
+rrpn vrps vrefpn 100
+vrn vrns 0 {vrefn}
+rrna vrns vrefna 100
+rrnn vrns vrefnn 100
+vcm vcms 0 {vcm}
+rcma vcms vcma 100
+rcmn vcms vcmn 100
+vip inps 0 {vcm + vin_fs*0.25*(1+fsr)}
+vin inns 0 {vcm - vin_fs*0.25*(1+fsr)}
+ripa inps inpa 1k
+rina inns inna 1k
+ripn inps inpn 1k
+rinn inns innn 1k
+vphi1 phi1s 0 pulse(0 {vdd} 1u 1n 1n 185n 390.625n)
+vphi2 phi2s 0 pulse(0 {vdd} {1u+195.3125n} 1n 1n 185n 390.625n)
+rphi1a phi1s phi1a 200
+rphi2a phi2s phi2a 200
+rphi1n phi1s phi1n 200
+rphi2n phi2s phi2n 200
+vrst rsts 0 pwl(0 0 1u {vdd} 11u {vdd} 11.001u 0)
+rrsta rsts rsta 200
+rrstn rsts rstn 200
+vfsr fsrs 0 pwl(0 0 1u {fsr*vdd})
+rfsra fsrs fsra 200
+rfsrn fsrs fsrn 200
+vaen aens 0 pwl(0 0 1u {vdd})
+raen aens aen 200
+* adapt_en of the reference modulator tied low through 200 ohm
+raenn aenn 0 200
+
+xa inpa inna vrefpa vrefna vcma phi1a phi2a rsta fsra aen bsa gsa vdda 0 estam
+xn inpn innn vrefpn vrefnn vcmn phi1n phi2n rstn fsrn aenn bsn gsn vddn 0 estam
+xlbsa phi1a bsa 0 0 vdda vdda qbsa sky130_fd_sc_hd__dfxtp_1
+xlgsa phi1a gsa 0 0 vdda vdda qgsa sky130_fd_sc_hd__dfxtp_1
+xlbsn phi1n bsn 0 0 vddn vddn qbsn sky130_fd_sc_hd__dfxtp_1
+xlgsn phi1n gsn 0 0 vddn vddn qgsn sky130_fd_sc_hd__dfxtp_1
+
+.save v(phi2a) v(rsta) v(vdda) v(gsa) v(gsn) v(xa.v2p) v(xa.v2n) v(xn.v2p) v(xn.v2n)
+.options method=gear
+.control
+tran 2n 184u
+if length(time) < 100
+  echo "error: the transient stopped early"
+  quit 1
+end
+let phi2 = v(phi2a)
+let rst = v(rsta)
+let vddp = v(vdda)
+let gsa = v(gsa)
+let gsn = v(gsn)
+let v2a = v(xa.v2p) - v(xa.v2n)
+let v2n = v(xn.v2p) - v(xn.v2n)
+set wr_singlescale
+set wr_vecnames
+wrdata mod_swing.dat phi2 rst vddp gsa gsn v2a v2n
+.endc
+.end

@@ -1,0 +1,1 @@
+"""ESTAM: measurement code for the modulator's benches (decoding, margins, power)."""

@@ -1,0 +1,240 @@
+"""Measurements on ESTAM's simulated waveforms.
+
+Every function here is product code with tests in tests/test_measure.py. Each one fails
+(raises MeasureError) on input it cannot judge: a missing column, a garbled number, a
+waveform that never crosses, too few samples. None returns a default in place of a figure.
+
+Definitions (the specification's):
+- decoded value: the bits (+1/-1) weighted by a triangular window, in units of full scale;
+- settled window: cycles 300 to 428 after rst falls (a triangular window of 2 x 64 bits);
+- clipping: the differential output at which the OTA's incremental DC gain falls to 50 dB.
+"""
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made from the data given."""
+
+
+# --- reading ngspice's wrdata files -------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict name -> numpy array for the scale (first column) and every vector asked
+    for in `names`. Fails on a missing file, a missing name, a short or garbled row, a
+    non-finite number, or fewer than two rows.
+    """
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f.read().splitlines() if ln.strip()]
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: {len(lines)} lines, need a header and at least two rows")
+    header = lines[0].split()
+    for n in names:
+        if n not in header:
+            raise MeasureError(f"{path}: no column {n!r} (have {', '.join(header)})")
+    rows = []
+    for i, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(header):
+            raise MeasureError(f"{path}:{i}: {len(parts)} fields, header has {len(header)}")
+        try:
+            rows.append([float(p) for p in parts])
+        except ValueError as e:
+            raise MeasureError(f"{path}:{i}: not a number: {ln.strip()[:60]}") from e
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    out = {header[0]: data[:, 0]}
+    for n in names:
+        out[n] = data[:, header.index(n)]
+    if np.any(np.diff(out[header[0]]) < 0):
+        raise MeasureError(f"{path}: the scale column is not monotonic")
+    return out
+
+
+# --- edges and sampling --------------------------------------------------------------------
+
+def crossings(t, v, level, direction):
+    """Times where v crosses `level`, rising (direction=+1) or falling (-1), by linear
+    interpolation between the two samples around each crossing."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("crossings: t and v must be equal-length arrays of 2 or more")
+    if direction not in (1, -1):
+        raise MeasureError("crossings: direction is +1 (rising) or -1 (falling)")
+    above = v > level
+    if direction == 1:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_at(t, v, times):
+    """v linearly interpolated at `times`; every time must lie inside the record."""
+    t = np.asarray(t, float)
+    times = np.asarray(times, float)
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError("sample_at: a sample time lies outside the record")
+    return np.interp(times, t, np.asarray(v, float))
+
+
+def cycle_samples(t, clk, v, t_start, vth, offset):
+    """One sample of v a clock cycle: at each rising edge of clk after t_start, plus offset.
+
+    Returns (edge times, samples). Cycle n (counted from 1) is the n-th rising edge of clk
+    after t_start.
+    """
+    edges = crossings(t, clk, vth, +1)
+    edges = edges[edges > t_start]
+    edges = edges[edges + offset <= t[-1]]
+    if edges.size == 0:
+        raise MeasureError("cycle_samples: no clock edge after the start time")
+    return edges, sample_at(t, v, edges + offset)
+
+
+def cycles_after_reset(t, rst, clk, vth, need):
+    """Rising edges of clk after the one falling edge of rst: cycle n (from 1) starts at
+    edges[n - 1]. Fails unless rst fell exactly once and at least `need` cycles follow."""
+    falls = crossings(t, rst, vth, -1)
+    if falls.size != 1:
+        raise MeasureError(f"rst fell {falls.size} times; the bench releases it once")
+    edges = crossings(t, clk, vth, +1)
+    edges = edges[edges > falls[0]]
+    if edges.size < need:
+        raise MeasureError(f"{edges.size} cycles after rst fell; need {need}")
+    return edges
+
+
+def to_bits(samples, vth):
+    """Logic samples to +1 / -1 by a threshold."""
+    s = np.asarray(samples, float)
+    return np.where(s > vth, 1, -1)
+
+
+# --- decoding ------------------------------------------------------------------------------
+
+def triangular_weights(half):
+    """1, 2, ..., half, half, ..., 2, 1 (2 x half weights)."""
+    if half < 1:
+        raise MeasureError("triangular_weights: half must be at least 1")
+    up = np.arange(1, half + 1, dtype=float)
+    return np.concatenate([up, up[::-1]])
+
+
+def decode(bits, half=64):
+    """Decoded value of a +1/-1 bitstream in units of full scale: the bits weighted by a
+    triangular window of 2 x half bits (the first 2 x half bits given are used)."""
+    b = np.asarray(bits)
+    if b.size < 2 * half:
+        raise MeasureError(f"decode: {b.size} bits, need {2 * half}")
+    b = b[: 2 * half]
+    if not np.all((b == 1) | (b == -1)):
+        raise MeasureError("decode: bits must be +1 or -1")
+    w = triangular_weights(half)
+    return float(np.dot(w, b) / w.sum())
+
+
+def settled_window(first=300, last=428):
+    """Cycle numbers of the settled window (after rst falls), first inclusive, last exclusive:
+    the 128 cycles 300 ... 427, as 2 x 64 for the triangular window."""
+    if not 0 < first < last:
+        raise MeasureError("settled_window: need 0 < first < last")
+    return first, last
+
+
+def count_rises(states):
+    """Number of 0 -> 1 changes between consecutive samples of a +1/-1 (or 0/1) sequence."""
+    s = np.asarray(states) > 0
+    if s.size < 2:
+        raise MeasureError("count_rises: need at least two samples")
+    return int(np.count_nonzero(~s[:-1] & s[1:]))
+
+
+# --- swing and clipping --------------------------------------------------------------------
+
+def incremental_gain(vo, vx, span=5):
+    """Incremental gain d(vo)/d(vx) at each sample of a slow sweep, from a straight-line fit
+    of vx against vo over `span` samples each side (vx is the small one, so it is the one
+    fitted). Returns (vo at the centre, gain)."""
+    vo = np.asarray(vo, float)
+    vx = np.asarray(vx, float)
+    if vo.shape != vx.shape or vo.size < 2 * span + 1:
+        raise MeasureError("incremental_gain: need equal arrays longer than the fit span")
+    order = np.argsort(vo)
+    vo, vx = vo[order], vx[order]
+    centres, gains = [], []
+    for i in range(span, vo.size - span):
+        a, b = vo[i - span:i + span + 1], vx[i - span:i + span + 1]
+        slope = np.polyfit(a, b, 1)[0]
+        centres.append(vo[i])
+        gains.append(math.inf if slope == 0 else abs(1.0 / slope))
+    return np.array(centres), np.array(gains)
+
+
+def gain_edges(vo, vx, limit_db=50.0, span=5):
+    """Clipping edges: the most negative and most positive output, reached from mid-swing
+    without the incremental gain falling below limit_db, found by interpolation where it
+    crosses. Returns (edge_neg, edge_pos) as signed voltages. Fails where the gain is below
+    the limit at mid-swing, or never falls below it on a side (the sweep did not reach the
+    edge, so the edge is unknown)."""
+    centres, gains = incremental_gain(vo, vx, span)
+    gdb = 20 * np.log10(np.maximum(gains, 1e-30))
+    mid = int(np.argmin(np.abs(centres)))
+    if gdb[mid] < limit_db:
+        raise MeasureError(f"gain_edges: {gdb[mid]:.1f} dB at mid-swing, below {limit_db} dB")
+    edges = []
+    for step in (-1, +1):
+        i = mid
+        while 0 <= i + step < gdb.size and gdb[i + step] >= limit_db:
+            i += step
+        j = i + step
+        if not 0 <= j < gdb.size:
+            side = "negative" if step < 0 else "positive"
+            raise MeasureError(f"gain_edges: the gain never fell to {limit_db} dB on the {side} side")
+        f = (gdb[i] - limit_db) / (gdb[i] - gdb[j])
+        edges.append(centres[i] + f * (centres[j] - centres[i]))
+    return edges[0], edges[1]
+
+
+def swing_margin(edge_neg, edge_pos, v):
+    """Margin of a waveform to its clipping edges: the smaller of (edge_pos - max v) and
+    (min v - edge_neg). Negative when the waveform went beyond an edge."""
+    v = np.asarray(v, float)
+    if v.size == 0:
+        raise MeasureError("swing_margin: empty waveform")
+    if not edge_neg < 0 < edge_pos:
+        raise MeasureError("swing_margin: edges must straddle zero")
+    return float(min(edge_pos - v.max(), v.min() - edge_neg))
+
+
+def worst(values, pick):
+    """The worst of named values: pick = 'min' or 'max'. Returns (name, value)."""
+    if not values:
+        raise MeasureError("worst: nothing to compare")
+    if pick not in ("min", "max"):
+        raise MeasureError("worst: pick is 'min' or 'max'")
+    items = sorted(values.items(), key=lambda kv: kv[1], reverse=(pick == "max"))
+    return items[0]
+
+
+# --- power ---------------------------------------------------------------------------------
+
+def mean_power(t, v, i, t0, t1):
+    """Mean of v * i over [t0, t1] by the trapezoid rule on the simulator's own time points
+    (which are not evenly spaced). v in V, i in A; returns W."""
+    t = np.asarray(t, float)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError("mean_power: the interval lies outside the record")
+    p = np.asarray(v, float) * np.asarray(i, float)
+    grid = np.concatenate([[t0], t[(t > t0) & (t < t1)], [t1]])
+    pg = np.interp(grid, t, p)
+    return float(np.trapezoid(pg, grid) / (t1 - t0))

@@ -1,0 +1,82 @@
+"""Generator of the synthetic modulator records in tests/cases/ (run: python3 tests/cases/make_cases.py).
+
+Each record is what benches/mod_dc.sp writes with wrdata, made here from an ideal loop:
+  x1 += (u - y)/2,  x2 += x1/2 - y/2,  y = sign(x2)
+with v1 = (2/7) x1 and v2 = x2/3, ideal clocks, a gain state that is high on chosen cycles,
+a supply current of known mean, and an edge probe whose OTA has a known gain curve:
+  A(vo) = A0 / (1 + (vo / vk)^4)  (vk differs on each side)
+so that the 50 dB edges are known in closed form: vo = vk (A0/316.23 - 1)^(1/4).
+"""
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+T = 390.625e-9
+A0 = 3162.3          # 70 dB at mid-swing
+VK_POS, VK_NEG = 0.52, 0.45
+LIMIT = 10 ** (50 / 20)
+
+
+def edge(vk):
+    return vk * (A0 / LIMIT - 1) ** 0.25
+
+
+def ideal_bits(u, n, x1=0.0, x2=0.0):
+    ys, x1s, x2s = [], [], []
+    for _ in range(n):
+        y = 1.0 if x2 >= 0 else -1.0
+        ys.append(y)
+        x1s.append(x1)
+        x2s.append(x2)
+        x2 += 0.5 * x1 - 0.5 * y
+        x1 += 0.5 * (u - y)
+    return np.array(ys), np.array(x1s), np.array(x2s)
+
+
+def record(path, u, fsr, vdd=1.8, ncyc=440, rst_cycles=10, gs_on=(), i_mean=0.8e-3):
+    pts = 16                                  # points a cycle
+    t = np.arange(ncyc * pts) * (T / pts)
+    ph = (t % T) / T
+    phi2 = np.where((ph > 0.5) & (ph < 0.97), vdd, 0.0)
+    ephi1 = np.where((ph > 0.0) & (ph < 0.47), vdd, 0.0)
+    t_rst = rst_cycles * T + 0.25 * T
+    rst = np.where(t < t_rst, vdd, 0.0)
+    ys, x1s, x2s = ideal_bits(u, ncyc - rst_cycles)
+    cyc = np.floor(t / T).astype(int)
+    k = np.clip(cyc - rst_cycles, 0, len(ys) - 1)
+    bs = np.where(ys[k] > 0, vdd, 0.0)
+    bs[cyc < rst_cycles] = 0.0
+    # cycle n after rst is the n-th phi2 edge after t_rst: that is cycle index rst_cycles + n - 1
+    gs = np.zeros_like(t)
+    for n in gs_on:
+        gs[cyc == rst_cycles + n - 1] = vdd
+    v1d = (2 / 7) * x1s[k]
+    v2d = x2s[k] / 3
+    isup = i_mean * (1 + 0.5 * np.sin(2 * np.pi * t / T))    # mean is i_mean over whole cycles
+    vddp = np.full_like(t, vdd)
+    # edge probe: a slow sweep of vo from -1.1 to +1.1 V, vx = integral of dvo / A(vo)
+    vo = np.linspace(-1.1, 1.1, t.size)
+    vk = np.where(vo >= 0, VK_POS, VK_NEG)
+    a = A0 / (1 + (vo / vk) ** 4)
+    vx = np.concatenate([[0.0], np.cumsum(np.diff(vo) / a[1:])])
+    vx -= np.interp(0.0, vo, vx)
+    cols = {"phi2": phi2, "rst": rst, "bs": bs, "gs": gs, "v1d": v1d, "v2d": v2d,
+            "vddp": vddp, "isup": isup, "vinfs": np.full_like(t, u),
+            "fsr": np.full_like(t, fsr * vdd), "evo": vo, "evx": vx, "ephi1": ephi1}
+    with open(path, "w") as f:
+        f.write("time " + " ".join(cols) + "\n")
+        for i in range(t.size):
+            f.write(f"{t[i]:.9e} " + " ".join(f"{c[i]:.9e}" for c in cols.values()) + "\n")
+
+
+def main():
+    # 0.9 FS (0.897, offset from the exact fraction as the benches' own inputs are not):
+    # gain state high on cycles 305 and 306 and 350: two engages in the window, three cycles
+    record(os.path.join(HERE, "mod_dc_pos.dat"), 0.897, 0, gs_on=(305, 306, 350))
+    # -0.9 FS, gain state high on cycle 50 only (before the window): no engage, one cycle
+    record(os.path.join(HERE, "mod_dc_neg.dat"), -0.903, 1, gs_on=(50,))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,238 @@
+"""Tests of the project's own measurement code (estam/measure.py, estam/mod_dc.py).
+
+Each test has a known answer tight enough to catch a factor of 2 or a swapped sign or edge;
+every worst-of is tried with unequal values in both orders; missing and garbled inputs fail.
+"""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tests", "cases"))
+
+from estam import measure as m          # noqa: E402
+from estam import mod_dc                # noqa: E402
+import make_cases                       # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+@pytest.fixture(scope="module")
+def cases():
+    make_cases.main()
+    return {k: os.path.join(CASES, f"mod_dc_{k}.dat") for k in ("pos", "neg")}
+
+
+# --- decoding ---------------------------------------------------------------------------
+
+def test_decode_constant_and_density():
+    assert m.decode(np.ones(128)) == 1.0
+    assert m.decode(-np.ones(128)) == -1.0
+    # three ones in four: density 0.75 of ones is +0.5 FS (a factor of 2 would give 1.0 or 0.25)
+    b = np.tile([1, 1, 1, -1], 32)
+    assert m.decode(b) == pytest.approx(0.5, abs=0.01)
+    assert m.decode(-b) == pytest.approx(-0.5, abs=0.01)
+
+
+def test_decode_weights_are_triangular():
+    w = m.triangular_weights(64)
+    assert w.size == 128 and w[0] == 1 and w[63] == 64 and w[64] == 64 and w[-1] == 1
+    # a single +1 at the centre moves the value far more than one at the edge
+    b = -np.ones(128)
+    b[64] = 1
+    centre = m.decode(b)
+    b = -np.ones(128)
+    b[0] = 1
+    edge = m.decode(b)
+    assert centre - (-1) == pytest.approx(64 * 2 / w.sum())
+    assert edge - (-1) == pytest.approx(1 * 2 / w.sum())
+
+
+@pytest.mark.parametrize("u", [0.9, -0.9, 0.5, -0.503, 0.123])
+def test_decode_ideal_loop(u):
+    ys, _, _ = make_cases.ideal_bits(u, 428)
+    assert m.decode(ys[299:427]) == pytest.approx(u, abs=0.01)
+
+
+def test_decode_rejects_bad_bits():
+    with pytest.raises(m.MeasureError):
+        m.decode(np.ones(100))                    # too few
+    with pytest.raises(m.MeasureError):
+        m.decode(np.array([1, 0] * 64))           # not +-1
+
+
+# --- edges and sampling -----------------------------------------------------------------
+
+def test_crossings_rising_and_falling_differ():
+    t = np.linspace(0, 1, 1001)
+    v = np.sin(2 * np.pi * t)           # rises through 0.5 at 1/12, falls at 5/12
+    r = m.crossings(t, v, 0.5, +1)
+    f = m.crossings(t, v, 0.5, -1)
+    assert r == pytest.approx([1 / 12], abs=1e-4)
+    assert f == pytest.approx([5 / 12], abs=1e-4)
+    with pytest.raises(m.MeasureError):
+        m.crossings(t, v, 0.5, 0)
+
+
+def test_cycle_samples_reads_after_rising_edge():
+    t = np.linspace(0, 10, 10001)
+    clk = np.where((t % 1) < 0.5, 1.0, 0.0)       # rises at integers, falls at .5
+    data = np.where((t % 1) < 0.5, 2.0, -2.0)     # +2 while clk high, -2 while low
+    edges, s = m.cycle_samples(t, clk, data, 2.2, 0.5, 0.25)
+    assert edges[0] == pytest.approx(3.0, abs=2e-3)        # first rise after 2.2
+    assert np.all(s == 2.0)                                # read while high: a swapped edge gives -2
+    with pytest.raises(m.MeasureError):
+        m.cycle_samples(t, clk, data, 20.0, 0.5, 0.25)
+    with pytest.raises(m.MeasureError):
+        m.sample_at(t, data, [11.0])
+
+
+def test_count_rises():
+    assert m.count_rises([-1, 1, 1, -1, 1, -1]) == 2
+    assert m.count_rises([1, 1, 1]) == 0
+    assert m.count_rises([0, 1, 0, 1]) == 2
+    with pytest.raises(m.MeasureError):
+        m.count_rises([1])
+
+
+# --- swing and clipping -----------------------------------------------------------------
+
+def sweep(vk_neg, vk_pos, a0=3162.3, n=2001):
+    vo = np.linspace(-1.1, 1.1, n)
+    vk = np.where(vo >= 0, vk_pos, vk_neg)
+    a = a0 / (1 + (vo / vk) ** 4)
+    vx = np.concatenate([[0.0], np.cumsum(np.diff(vo) / a[1:])])
+    return vo, vx
+
+
+def expected_edge(vk, a0=3162.3):
+    return vk * (a0 / 10 ** 2.5 - 1) ** 0.25
+
+
+@pytest.mark.parametrize("vk_neg,vk_pos", [(0.45, 0.52), (0.52, 0.45)])
+def test_gain_edges_known_curve_both_orders(vk_neg, vk_pos):
+    vo, vx = sweep(vk_neg, vk_pos)
+    eneg, epos = m.gain_edges(vo, vx, 50.0)
+    assert eneg == pytest.approx(-expected_edge(vk_neg), abs=0.01)
+    assert epos == pytest.approx(expected_edge(vk_pos), abs=0.01)
+    # an inverting sweep (vx falling as vo rises) gives the same edges: the gain is a magnitude
+    eneg2, epos2 = m.gain_edges(vo, -vx, 50.0)
+    assert (eneg2, epos2) == pytest.approx((eneg, epos))
+
+
+def test_gain_edges_fail_when_unknown():
+    vo, vx = sweep(5.0, 5.0)             # never falls to 50 dB within the sweep
+    with pytest.raises(m.MeasureError):
+        m.gain_edges(vo, vx, 50.0)
+    vo, vx = sweep(0.45, 0.45, a0=100.0)   # 40 dB at mid-swing
+    with pytest.raises(m.MeasureError):
+        m.gain_edges(vo, vx, 50.0)
+
+
+def test_swing_margin_signs():
+    assert m.swing_margin(-0.6, 0.7, [0.1, -0.5, 0.4]) == pytest.approx(0.1)   # 0.6-0.5
+    assert m.swing_margin(-0.6, 0.7, [0.1, -0.2, 0.65]) == pytest.approx(0.05)  # 0.7-0.65
+    assert m.swing_margin(-0.6, 0.7, [0.8]) == pytest.approx(-0.1)              # beyond: negative
+    with pytest.raises(m.MeasureError):
+        m.swing_margin(0.1, 0.7, [0.0])
+
+
+def test_worst_both_orders():
+    assert m.worst({"v1": 0.12, "v2": 0.05}, "min") == ("v2", 0.05)
+    assert m.worst({"v2": 0.05, "v1": 0.12}, "min") == ("v2", 0.05)
+    assert m.worst({"v1": 0.12, "v2": 0.05}, "max") == ("v1", 0.12)
+    assert m.worst({"v2": 0.05, "v1": 0.12}, "max") == ("v1", 0.12)
+    with pytest.raises(m.MeasureError):
+        m.worst({}, "min")
+
+
+# --- power ------------------------------------------------------------------------------
+
+def test_mean_power_uneven_grid():
+    t = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    i = np.array([1.0, 1.0, 3.0, 3.0, 3.0])      # current steps from 1 to 3 between 1 and 1.5
+    v = np.full(5, 2.0)
+    # over [0, 4]: energy 2*(1*1 + 0.5*2 + 2.5*3) = 19, mean 4.75 W
+    assert m.mean_power(t, v, i, 0.0, 4.0) == pytest.approx(4.75)
+    with pytest.raises(m.MeasureError):
+        m.mean_power(t, v, i, 0.0, 11.0)
+
+
+# --- reading files ----------------------------------------------------------------------
+
+def test_read_wrdata_fails_on_bad_files(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text("time a b\n0 1 2\n1 3 4\n2 5 6\n")
+    d = m.read_wrdata(str(good), ["a", "b"])
+    assert list(d["b"]) == [2, 4, 6]
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(str(tmp_path / "missing.dat"), ["a"])
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(str(good), ["c"])
+    bad = tmp_path / "bad.dat"
+    bad.write_text("time a\n0 1\n1 x\n2 3\n")
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(str(bad), ["a"])
+    short = tmp_path / "short.dat"
+    short.write_text("time a\n0 1\n1\n2 3\n")
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(str(short), ["a"])
+    nan = tmp_path / "nan.dat"
+    nan.write_text("time a\n0 1\n1 nan\n2 3\n")
+    with pytest.raises(m.MeasureError):
+        m.read_wrdata(str(nan), ["a"])
+
+
+# --- the modulator bench's post-processing on synthetic records -------------------------
+
+def test_mod_dc_figures_positive(cases):
+    d = m.read_wrdata(cases["pos"], mod_dc.COLUMNS)
+    f = mod_dc.figures(d)
+    assert f["decoded_fs"] == pytest.approx(0.897, abs=0.01)
+    assert f["err_pct"] < 1.0
+    assert f["engages"] == 2             # cycles 305-306 and 350
+    assert f["gs_cycles"] == 3
+    assert f["power_mw"] == pytest.approx(1.8 * 0.8, rel=0.01)
+    assert f["edge_pos_mv"] == pytest.approx(1e3 * make_cases.edge(make_cases.VK_POS), abs=10)
+    assert f["edge_neg_mv"] == pytest.approx(-1e3 * make_cases.edge(make_cases.VK_NEG), abs=10)
+    # margin: the smaller of the two integrators' margins to the edges
+    v1p = f["v1_peak_mv"]
+    assert f["swing_margin_mv"] <= f["edge_pos_mv"] - f["v2_peak_mv"] + 1e-6 or \
+        f["swing_margin_mv"] <= -f["edge_neg_mv"] - f["v2_peak_mv"] + 1e-6
+    assert f["swing_margin_mv"] < -f["edge_neg_mv"] - 0.5 * v1p
+
+
+def test_mod_dc_figures_negative(cases):
+    d = m.read_wrdata(cases["neg"], mod_dc.COLUMNS)
+    f = mod_dc.figures(d)
+    assert f["decoded_fs"] == pytest.approx(-0.903, abs=0.01)   # a swapped sign gives +0.9
+    assert f["engages"] == 0                                     # cycle 50 is before the window
+    assert f["gs_cycles"] == 1
+
+
+def test_mod_dc_main_fails_without_data(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
+    r = subprocess.run([sys.executable, "-m", "estam.mod_dc"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "error" in r.stderr and "=" not in r.stdout
+    (tmp_path / "mod_dc.dat").write_text("time phi2\n0 0\n1 1\n2 0\n")
+    r = subprocess.run([sys.executable, "-m", "estam.mod_dc"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "no column" in r.stderr
+
+
+def test_cycles_after_reset():
+    t = np.linspace(0, 20, 20001)
+    clk = np.where((t % 1) < 0.5, 1.0, 0.0)
+    rst = np.where(t < 4.3, 1.0, 0.0)
+    e = m.cycles_after_reset(t, rst, clk, 0.5, 10)
+    assert e[0] == pytest.approx(5.0, abs=2e-3) and e.size == 16   # rises at 5, 6, ..., 20
+    with pytest.raises(m.MeasureError):
+        m.cycles_after_reset(t, rst, clk, 0.5, 17)          # too few cycles
+    with pytest.raises(m.MeasureError):
+        m.cycles_after_reset(t, np.ones_like(t), clk, 0.5, 1)   # rst never fell
