@@ -50,9 +50,10 @@ xlbsn phi1n bsn 0 0 vddn vddn qbsn sky130_fd_sc_hd__dfxtp_1
 xlgsn phi1n gsn 0 0 vddn vddn qgsn sky130_fd_sc_hd__dfxtp_1
 
 .save v(phi2a) v(rsta) v(vdda) v(gsa) v(gsn) v(xa.v2p) v(xa.v2n) v(xn.v2p) v(xn.v2n)
-.options method=gear
+* time-step control as in benches/mod_dc.sp
+.options method=trap abstol=1e-10 trtol=20 klu
 .control
-tran 2n 184u
+tran 20n 184u
 if length(time) < 100
   echo "error: the transient stopped early"
   quit 1

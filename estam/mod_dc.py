@@ -15,6 +15,7 @@ Columns written by the deck:
   vddp, isup  the supply pin's voltage and the supply current into it
   vinfs, fsr  the row conditions, as bench node voltages
   evo, evx, ephi1  the 50 dB edge probe: output and input of its OTA, and its phi1
+  ewin      high (1 V) during the probe's slow sweep, where each hold sample is a DC point
 """
 import os
 import sys
@@ -28,7 +29,7 @@ FIRST, LAST = m.settled_window()
 LIMIT_DB = 50.0
 
 COLUMNS = ["phi2", "rst", "bs", "gs", "v1d", "v2d", "vddp", "isup", "vinfs", "fsr",
-           "evo", "evx", "ephi1"]
+           "evo", "evx", "ephi1", "ewin"]
 
 
 def figures(d):
@@ -57,8 +58,10 @@ def figures(d):
         "power_mw": 1e3 * m.mean_power(t, d["vddp"], d["isup"], t0, t1),
     }
     # the 50 dB edge of the OTA, from the probe in the same deck, and each integrator's margin
-    _, vo = m.cycle_samples(t, d["ephi1"], d["evo"], 0.0, vth, HOLD_OFFSET)
+    pe, vo = m.cycle_samples(t, d["ephi1"], d["evo"], 0.0, vth, HOLD_OFFSET)
     _, vx = m.cycle_samples(t, d["ephi1"], d["evx"], 0.0, vth, HOLD_OFFSET)
+    sweep = m.sample_at(t, d["ewin"], pe + HOLD_OFFSET) > 0.5
+    vo, vx = vo[sweep], vx[sweep]
     eneg, epos = m.gain_edges(vo, vx, LIMIT_DB)
     out["edge_neg_mv"] = 1e3 * eneg
     out["edge_pos_mv"] = 1e3 * epos

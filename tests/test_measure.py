@@ -236,3 +236,23 @@ def test_cycles_after_reset():
         m.cycles_after_reset(t, rst, clk, 0.5, 17)          # too few cycles
     with pytest.raises(m.MeasureError):
         m.cycles_after_reset(t, np.ones_like(t), clk, 0.5, 1)   # rst never fell
+
+
+def swing_record(peak_a, peak_n, ncyc=440, pts=8, T=390.625e-9, vdd=1.8):
+    t = np.arange(ncyc * pts) * (T / pts)
+    ph = (t % T) / T
+    phi2 = np.where((ph > 0.5) & (ph < 0.97), vdd, 0.0)
+    rst = np.where(t < 5.25 * T, vdd, 0.0)
+    wave = np.sin(2 * np.pi * t / (7.3 * T))
+    gsa = np.where(np.floor(t / T) % 50 == 0, vdd, 0.0)        # a gain-state pulse every 50 cycles
+    return {"time": t, "phi2": phi2, "rst": rst, "vddp": np.full_like(t, vdd),
+            "gsa": gsa, "gsn": np.zeros_like(t), "v2a": peak_a * wave, "v2n": peak_n * wave}
+
+
+@pytest.mark.parametrize("pa,pn,cut", [(0.4, 0.8, 50.0), (0.6, 0.5, -20.0)])
+def test_mod_swing_cut_both_orders(pa, pn, cut):
+    from estam import mod_swing
+    f = mod_swing.figures(swing_record(pa, pn))
+    assert f["cut_pct"] == pytest.approx(cut, abs=0.5)
+    assert f["peak_adapt_mv"] == pytest.approx(1e3 * pa, rel=0.01)
+    assert f["engages"] >= 2 and f["fixed_engages"] == 0

@@ -63,7 +63,8 @@ def record(path, u, fsr, vdd=1.8, ncyc=440, rst_cycles=10, gs_on=(), i_mean=0.8e
     vx -= np.interp(0.0, vo, vx)
     cols = {"phi2": phi2, "rst": rst, "bs": bs, "gs": gs, "v1d": v1d, "v2d": v2d,
             "vddp": vddp, "isup": isup, "vinfs": np.full_like(t, u),
-            "fsr": np.full_like(t, fsr * vdd), "evo": vo, "evx": vx, "ephi1": ephi1}
+            "fsr": np.full_like(t, fsr * vdd), "evo": vo, "evx": vx, "ephi1": ephi1,
+            "ewin": np.where((t > 5e-6) & (t < 165e-6), 1.0, 0.0)}
     with open(path, "w") as f:
         f.write("time " + " ".join(cols) + "\n")
         for i in range(t.size):
