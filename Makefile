@@ -12,7 +12,7 @@ all: run
 # The modulator on transistors at typical, DC input VIN_FS of full scale in range FSR:
 # prints the decoded value, the engage count, the swing margin and the supply power.
 run:
-	signoff sim signoff/estam.toml mod_dc --corner tt --at fsr=$(FSR) --at vin_fs=$(VIN_FS)
+	signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.8 --at fsr=$(FSR) --at vin_fs=$(VIN_FS) -j 1
 
 test: pytest signoff
 

@@ -53,6 +53,11 @@ rphi2 phi2s p2 200
 rphi2b phi2bs p2b 200
 * ---- the OTA; its outputs opin/onin are the break point
 xdut xp xn opin onin vcm ib p1 p2 vdd 0 ota
+* on-resistance of the integrators' input and reference switches (a tg cell, on), swept over
+* 0.3-1.3 V with 10 mV across it after the AC runs: figure ron_max_kohm (budget 10 kohm)
+vron_a ron_a 0 0.8
+vron_t ron_a ron_b 0.01
+xron ron_b ron_a vdd 0 vdd 0 tg
 * loop-breaking fixture (Tian): series voltage and shunt current injection at each output
 vijp lp opin dc 0 ac 0
 vijn ln onin dc 0 ac 0
@@ -269,6 +274,16 @@ if $pmc1 < $pmc2
   let cm_pm_deg = $pmc1
 end
 print ugbw_mhz pm_deg cm_pm_deg pm_p2_deg pm_p1_deg ugbw_p1_mhz
+destroy all
+save v(ron_a) vron_t#branch
+dc vron_a 0.3 1.3 0.05
+if length(v(ron_a)) lt 21
+  echo "error: the switch on-resistance sweep did not run"
+  quit 1
+end
+let ron = 0.01/abs(vron_t#branch)
+let ron_max_kohm = vecmax(ron)/1000
+print ron_max_kohm
 echo info: CM loop crossings p2 $fuc2 MHz p1 $fuc1 MHz, CM margins p2 $pmc2 deg p1 $pmc1 deg
 .endc
 .end

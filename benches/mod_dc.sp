@@ -106,8 +106,8 @@ xe_gln e_on 0 sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 ce_wp e_op 0 50f
 ce_wn e_on 0 50f
 * charge ramp (bench fixture): e_vcm +- a(t) through 10 MOhm into each X
-ve_rp e_rps 0 pwl(0 {vcm} 3.906u {vcm} 3.916u {vcm-0.44} 11.719u {vcm-0.44} 11.729u {vcm+0.069} 111.719u {vcm+0.069} 111.729u {vcm} 113.28u {vcm})
-ve_rn e_rns 0 pwl(0 {vcm} 3.906u {vcm} 3.916u {vcm+0.44} 11.719u {vcm+0.44} 11.729u {vcm-0.069} 111.719u {vcm-0.069} 111.729u {vcm} 113.28u {vcm})
+ve_rp e_rps 0 pwl(0 {vcm} 3.906u {vcm} 3.916u {vcm-0.62} 11.719u {vcm-0.62} 11.729u {vcm+0.097} 111.719u {vcm+0.097} 111.729u {vcm} 113.28u {vcm})
+ve_rn e_rns 0 pwl(0 {vcm} 3.906u {vcm} 3.916u {vcm+0.62} 11.719u {vcm+0.62} 11.729u {vcm-0.097} 111.719u {vcm-0.097} 111.729u {vcm} 113.28u {vcm})
 re_rp e_rps e_xp 10meg
 re_rn e_rns e_xn 10meg
 

@@ -1,7 +1,8 @@
 mod_swing: peak second-integrator swing at full scale, with adaptation and without
 * Stretch row swing_reduction. Two modulators in one run, fed from the same bench sources:
 * xa adapts (adapt_en = 1), xn holds the extra capacitor out (adapt_en = 0). Condition fsr, vin_fs.
-* estam/mod_swing.py compares the peaks of v2 over the settled window (cycles 300 to 428).
+* estam/mod_swing.py compares the peaks of v2 over the settled window (cycles 300 to 428), and
+* counts the cycles whose bits differ between the two (the adaptation is meant to change no bit).
 .include $ROOT/cells/int1.spice
 .include $ROOT/cells/int2.spice
 .include $ROOT/cells/window.spice
@@ -49,7 +50,7 @@ xlgsa phi1a gsa 0 0 vdda vdda qgsa sky130_fd_sc_hd__dfxtp_1
 xlbsn phi1n bsn 0 0 vddn vddn qbsn sky130_fd_sc_hd__dfxtp_1
 xlgsn phi1n gsn 0 0 vddn vddn qgsn sky130_fd_sc_hd__dfxtp_1
 
-.save v(phi2a) v(rsta) v(vdda) v(gsa) v(gsn) v(xa.v2p) v(xa.v2n) v(xn.v2p) v(xn.v2n)
+.save v(phi2a) v(rsta) v(vdda) v(gsa) v(gsn) v(bsa) v(bsn) v(xa.v2p) v(xa.v2n) v(xn.v2p) v(xn.v2n)
 * time-step control as in benches/mod_dc.sp
 .options method=trap abstol=1e-10 trtol=20 klu
 .control
@@ -63,10 +64,12 @@ let rst = v(rsta)
 let vddp = v(vdda)
 let gsa = v(gsa)
 let gsn = v(gsn)
+let bsa = v(bsa)
+let bsn = v(bsn)
 let v2a = v(xa.v2p) - v(xa.v2n)
 let v2n = v(xn.v2p) - v(xn.v2n)
 set wr_singlescale
 set wr_vecnames
-wrdata mod_swing.dat phi2 rst vddp gsa gsn v2a v2n
+wrdata mod_swing.dat phi2 rst vddp gsa gsn bsa bsn v2a v2n
 .endc
 .end

@@ -9,10 +9,11 @@ ota_edge: incremental DC gain of the OTA over its output swing, in the second in
 * it needs only vdd, vcm, ground and the parameter vdd) and can be copied into the modulator decks.
 *
 * Bench fixtures, not part of the circuit:
-*   - the charge ramp: bench sources vcm +- a(t) through 10 MOhm into each X (a = -0.44 V for 20
-*     clocks, then +0.069 V for 256 clocks: 9 mV of output per clock, far below the OTA's
+*   - the charge ramp: bench sources vcm +- a(t) through 10 MOhm into each X (a = -0.62 V for 20
+*     clocks, then +0.097 V for 256 clocks: 12 mV of output per clock, sweeping about +-1.6 V at
+*     tt and +-1.4 V at the high-capacitance corners, far below the OTA's
 *     bandwidth, so each p1 sample is a DC point);
-*   - ib: a 10 uA bench current source with 10 MOhm in parallel (no bias cell yet);
+*   - ib comes from a bias cell of the probe's own;
 *   - clocks and the reset (rst high for the first 10 clocks) from bench sources through 200 Ohm,
 *     1 ns edges.
 
@@ -38,9 +39,11 @@ ve_rst e_rsts 0 pwl(0 {vdd} 3.9n {vdd} 3.906u {vdd} 3.907u 0)
 ve_rstb e_rstbs 0 pwl(0 0 3.9n 0 3.906u 0 3.907u {vdd})
 re_rst e_rsts e_rst 200
 re_rstb e_rstbs e_rstb 200
-* ib fixture: 10 uA with 10 MOhm in parallel
-ie_ib vdd e_ib 10u
-re_ib vdd e_ib 10meg
+* ib from a bias cell of its own; its other outputs are loaded by consumer-like diodes
+xe_bias e_ib e_ib2 e_ibd e_ibc vdd 0 bias
+xe_l2 e_ib2 e_ib2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xe_l3 e_ibd e_ibd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xe_l4 e_ibc e_ibc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * the OTA
 xe_ota e_xp e_xn e_op e_on vcm e_ib e_p1 e_p2 vdd 0 ota
 * Cf2 = 0.6 pF, top plate on X; reset tg across each
@@ -68,8 +71,8 @@ xe_gln e_on 0 sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
 ce_wp e_op 0 50f
 ce_wn e_on 0 50f
 * charge ramp (bench fixture): vcm +- a(t) through 10 MOhm into each X
-ve_rp e_rps 0 pwl(0 {vcm} 3.906u {vcm} 3.916u {vcm-0.44} 11.719u {vcm-0.44} 11.729u {vcm+0.069} 111.719u {vcm+0.069} 111.729u {vcm} 113.28u {vcm})
-ve_rn e_rns 0 pwl(0 {vcm} 3.906u {vcm} 3.916u {vcm+0.44} 11.719u {vcm+0.44} 11.729u {vcm-0.069} 111.719u {vcm-0.069} 111.729u {vcm} 113.28u {vcm})
+ve_rp e_rps 0 pwl(0 {vcm} 3.906u {vcm} 3.916u {vcm-0.62} 11.719u {vcm-0.62} 11.729u {vcm+0.097} 111.719u {vcm+0.097} 111.729u {vcm} 113.28u {vcm})
+ve_rn e_rns 0 pwl(0 {vcm} 3.906u {vcm} 3.916u {vcm+0.62} 11.719u {vcm+0.62} 11.729u {vcm-0.097} 111.719u {vcm-0.097} 111.729u {vcm} 113.28u {vcm})
 re_rp e_rps e_xp 10meg
 re_rn e_rns e_xn 10meg
 * --- edge probe end ---

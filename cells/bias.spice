@@ -7,7 +7,8 @@
 * injection NMOS that pulls the PMOS gate line pb low, which forces current into both core
 * branches. Once the core runs, an NMOS copy of the core current pulls sx to vss and the
 * injection device is off (its leakage is the only disturbance).
-* Measured (each output into a 2/1 diode): 9.95 uA at tt (9.69 at 1.62 V, 10.14 at 1.98 V),
+* Measured while designing (schematic, signoff sim of a characterisation deck; each output into a 2/1
+* diode): 9.95 uA at tt (9.69 at 1.62 V, 10.14 at 1.98 V),
 * 9.75 at ss_hot, 6.53 at ss_cold, 10.33 at ff_cold; supply 60 uA at tt with all four outputs.
 .subckt bias ib1 ib2 ibd ibc vdd vss
 * --- PMOS mirror, all devices alike: W/L = 16/4 runs at Vsg 1.3 V (tt) and about 0.3 V of

@@ -17,10 +17,10 @@ Columns written by the deck:
   evo, evx, ephi1  the 50 dB edge probe: output and input of its OTA, and its phi1
   ewin      high (1 V) during the probe's slow sweep, where each hold sample is a DC point
 """
-import os
 import sys
 
 from estam import measure as m
+from estam import post
 
 PERIOD = 390.625e-9          # 1 / 2.56 MHz
 SAMPLE_OFFSET = PERIOD / 4   # bits and gain state are read mid-p2, where both are still
@@ -74,22 +74,5 @@ def figures(d):
     return out
 
 
-def main(argv):
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    path = os.path.join(run_dir, "mod_dc.dat")
-    try:
-        d = m.read_wrdata(path, COLUMNS)
-        out = figures(d)
-    except m.MeasureError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 1
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(post.run("mod_dc.dat", COLUMNS, figures))

@@ -1,15 +1,17 @@
 """Post-processing of benches/mod_swing.sp: peak second-integrator swing over the settled
 window, with adaptation (v2a) and without (v2n), and the cut in percent:
     cut_pct = 100 (1 - peak_adapt / peak_fixed)
+and bits_differ, the cycles of the window whose bits differ between the two modulators: the
+adaptive gain is meant to leave the bitstream unchanged while neither integrator clips.
 Run by signoff after the deck as `python3 -m estam.mod_swing`; reads $SIGNOFF_DIR/mod_swing.dat.
 """
-import os
 import sys
 
 from estam import measure as m
+from estam import post
 from estam.mod_dc import SAMPLE_OFFSET, FIRST, LAST
 
-COLUMNS = ["phi2", "rst", "vddp", "gsa", "gsn", "v2a", "v2n"]
+COLUMNS = ["phi2", "rst", "vddp", "gsa", "gsn", "bsa", "bsn", "v2a", "v2n"]
 
 
 def figures(d):
@@ -18,6 +20,8 @@ def figures(d):
     edges = m.cycles_after_reset(t, d["rst"], d["phi2"], vth, LAST)[:LAST]   # cycle n: edges[n - 1]
     gsa = m.sample_at(t, d["gsa"], edges + SAMPLE_OFFSET)
     gsn = m.sample_at(t, d["gsn"], edges + SAMPLE_OFFSET)
+    bsa = m.to_bits(m.sample_at(t, d["bsa"], edges + SAMPLE_OFFSET), vth)
+    bsn = m.to_bits(m.sample_at(t, d["bsn"], edges + SAMPLE_OFFSET), vth)
     t0, t1 = edges[FIRST - 1], edges[LAST - 1]
     w = (t >= t0) & (t <= t1)
     pa = float(abs(d["v2a"][w]).max())
@@ -30,23 +34,9 @@ def figures(d):
         "cut_pct": 100.0 * (1 - pa / pn),
         "engages": m.count_rises(m.to_bits(gsa, vth)[FIRST - 2:LAST - 1]),
         "fixed_engages": m.count_rises(m.to_bits(gsn, vth)[FIRST - 2:LAST - 1]),
+        "bits_differ": int((bsa[FIRST - 1:LAST - 1] != bsn[FIRST - 1:LAST - 1]).sum()),
     }
 
 
-def main():
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        out = figures(m.read_wrdata(os.path.join(run_dir, "mod_swing.dat"), COLUMNS))
-    except m.MeasureError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 1
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.run("mod_swing.dat", COLUMNS, figures))

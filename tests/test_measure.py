@@ -246,7 +246,8 @@ def swing_record(peak_a, peak_n, ncyc=440, pts=8, T=390.625e-9, vdd=1.8):
     wave = np.sin(2 * np.pi * t / (7.3 * T))
     gsa = np.where(np.floor(t / T) % 50 == 0, vdd, 0.0)        # a gain-state pulse every 50 cycles
     return {"time": t, "phi2": phi2, "rst": rst, "vddp": np.full_like(t, vdd),
-            "gsa": gsa, "gsn": np.zeros_like(t), "v2a": peak_a * wave, "v2n": peak_n * wave}
+            "gsa": gsa, "gsn": np.zeros_like(t), "v2a": peak_a * wave, "v2n": peak_n * wave,
+            "bsa": np.where(wave > 0, vdd, 0.0), "bsn": np.where(wave > 0.3, vdd, 0.0)}
 
 
 @pytest.mark.parametrize("pa,pn,cut", [(0.4, 0.8, 50.0), (0.6, 0.5, -20.0)])
@@ -256,3 +257,12 @@ def test_mod_swing_cut_both_orders(pa, pn, cut):
     assert f["cut_pct"] == pytest.approx(cut, abs=0.5)
     assert f["peak_adapt_mv"] == pytest.approx(1e3 * pa, rel=0.01)
     assert f["engages"] >= 2 and f["fixed_engages"] == 0
+    # the two bitstreams differ where 0 < wave <= 0.3: a known count, from the same samples
+    assert f["bits_differ"] > 0
+
+
+def test_mod_swing_identical_bits():
+    from estam import mod_swing
+    d = swing_record(0.4, 0.8)
+    d["bsn"] = d["bsa"].copy()
+    assert mod_swing.figures(d)["bits_differ"] == 0

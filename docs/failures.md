@@ -32,3 +32,65 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
 - **Helper measures printed as figures.** ngspice prints each `meas` result as
   `name = value`, which the sign-off command judges as a figure. Fix: measures that are only
   steps to a figure are redirected to `/dev/null`.
+
+## OTA (cells/ota.spice)
+
+- **Output common mode could not reach VCM.** PMOS current sources at L = 0.5 um ran 25 % under
+  their mirror ratio (channel-length modulation: diode at 1.2 V against 0.3 V across the
+  sources). Fix: L = 1 um, width 56 -> 62 um.
+- **Cascodes in triode.** A cascode bias made from a regular pfet (|Vth| about 1.0 V) could not
+  reach the gate level needed; the sources sat at 0.85 V and the cascodes left saturation. Fix:
+  lvt cascodes biased by a low-density lvt diode.
+- **DC gain 57.8 dB at tt**, under the 60 dB budget. Cause: low gm*ro of the lvt cascodes at
+  L = 0.35 um and the input pair's drain conductance at L = 1 um. Fix: input pair 50/2 um,
+  cascodes 20/0.5 um: 61.4 dB.
+- **50 dB edge at ss_hot.** The edge probe gives +-0.594 V at ss_hot against the +-0.6 V budget.
+  Open (budget only): the rows that rest on it (swing_low_supply, detector_margin) are judged
+  against the measured edge itself.
+
+## Window detector (cells/schmitt.spice, cells/window.spice)
+
+- **Trigger too slow**: 107-118 ns for 10 mV overdrive, over the 100 ns budget. Cause: the
+  latched load node swings about 1 V on a small excess current, with L = 1 um loads and a 4 uA
+  tail. Fix: L = 0.7 um loads, a 1:2 output mirror and a 5 uA tail: 58-63 ns.
+- **Levels 30 mV outside VH/VL** with taps at 1.01/0.85 V. Cause: each trigger's own +-13 mV
+  hysteresis adds about 26 mV of v2 outward. Fix: a 50-unit ladder with taps at 1.00/0.86 V:
+  426/93 mV at tt.
+- Still weak: PMOS load mismatch can shrink one trigger's own hysteresis to about 5 mV in a
+  sample; at ss, -40 C the input pair's drains sit only 0.14 V above its source.
+
+## Modulator benches
+
+- **Stability bench fixtures (int1_ac, int2_ac).** A 1 Tohm bleed on the CMFB control node lost
+  to the off switches' leakage (and at 105 C the +-0.3 V trim range was too narrow): 100 Mohm and
+  a +-0.6 V bisection on the output common mode. A 1 GH inductor across Cf stopped ff_cold with
+  "timestep too small": resistors (1 Tohm in the transient, 10 Mohm in the AC runs). A
+  common-mode break at the pins measured a flat -28 dB because the CMFB loop closes inside the
+  cell: its return ratio is taken at the CMFB sinks. A crashed transient read a settled control
+  of 0 V and passed: values now start at -1 and are checked. ngspice numbers its plots across op
+  and ac runs, so fixed plot names pointed at the wrong runs: `destroy all` before each phase.
+- **Helper figures in the detector bench.** `<` and `>` in `.control` are redirects (use `lt`,
+  `gt`); `{vdd}` is not substituted inside `.control` (read `v(vdd)`); `let vec[i] = x` with a
+  variable index does nothing (separate variables).
+- **A full-modulator run took 15 minutes or more.** Causes: the transient's step was capped at
+  its 2 ns print step; gear integration; the edge probe's clock ran half a cycle off the
+  modulator's, doubling the clusters of time points at edges; Sparse instead of KLU. Fixes: a
+  20 ns print step, trapezoidal integration, abstol 0.1 nA and trtol 20 (the same bits and v2
+  to three digits as the defaults over 48 cycles), KLU (identical results), the probe's clock
+  timed with the modulator's: 5.3 minutes at tt on one core. Still over the 4-minute budget.
+  Two other options were tried and dropped because they changed the waveforms: device bypass
+  (v2 3 % off) and chgtol 0.1 pC (a different bit in the first cycles).
+
+## Detector mismatch bench (benches/det_mc.sp)
+
+- **DC edge sweep would not converge**: with 100 Mohm feedback and the off reset tg on the
+  summing node, Newton fell back to gmin stepping at most points, 1.5-3 min a run. Fix: the reset
+  tg is left out of the DC edge section (it only leaks; the edges stay within 4.5 mV of the
+  transient probe's), buffered 1 Mohm feedback and 10 kohm inputs.
+- **The OTA section slowed the window's transient 2.2x** (every device is evaluated at every
+  time point, static or not). Fix: bench clocks for the OTA's CMFB instead of the phases cell.
+- **A slow transient ramp in place of the DC sweep lagged** (Rf Cf = 60 us) and skewed the edges
+  by 3-5 mV. Fix: a true DC sweep.
+- **Margin spread at ss_hot, 105 C**: 5 mismatch samples gave clip_margin_mv of 117-225 mV
+  (sigma 47 mV, from mismatch inside the OTA, not the bias current). Open: 30 samples may miss
+  100 mV; see `signoff/pending`.
