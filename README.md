@@ -42,7 +42,17 @@ and clears the gain latch; `adapt_en` low holds Cx out (test mode).
 
 ## Results
 
-RESULTS_TABLE
+<!-- results begin -->
+<!-- results end -->
+
+## Run times
+
+- One full-modulator run (`benches/mod_dc.sp`: supply ramp, 10 us of rst, 440 cycles, with its
+  edge probe) took 5 min 15 s on one core: `signoff sim signoff/estam.toml mod_dc --corner tt
+  --at vdd=1.8 --at fsr=0 --at vin_fs=0.9`, two such runs side by side on the 8-core machine.
+  That is over the 4-minute budget per run; the decks' time-step settings are explained in
+  `docs/failures.md`.
+- The whole CI (`bash .ci/run` on a fresh clone, 8 cores): CI_TIME.
 
 ## Use
 
