@@ -45,6 +45,15 @@ and clears the gain latch; `adapt_en` low holds Cx out (test mode).
 <!-- results begin -->
 <!-- results end -->
 
+Waveforms at typical (schematic), from `signoff sim signoff/estam.toml mod_dc --corner tt --at
+vdd=1.8 --at fsr=F --at vin_fs=X`, run while designing on 2026-12-23 before the edge probe's sweep
+was widened; plots by `tools/plot_mod_dc.py`. v2 climbs past VH, the extra capacitor engages
+(gs high) and v2 drops to a third; it decays to VL, releases, and v2 steps back up threefold. The
+decoded values are the bits over the shaded settled window.
+
+![+0.9 FS, +-0.5 V range](docs/img/mod_dc_tt_fsr0_pos.png)
+![-0.9 FS, +-1.0 V range](docs/img/mod_dc_tt_fsr1_neg.png)
+
 ## Run times
 
 - One full-modulator run (`benches/mod_dc.sp`: supply ramp, 10 us of rst, 440 cycles, with its
