@@ -54,6 +54,13 @@ decoded values are the bits over the shaded settled window.
 ![+0.9 FS, +-0.5 V range](docs/img/mod_dc_tt_fsr0_pos.png)
 ![-0.9 FS, +-1.0 V range](docs/img/mod_dc_tt_fsr1_neg.png)
 
+## Open items
+
+`signoff/pending` (printed at the end of every CI run) lists what is not met or not built: the
+three modulator rows not measured at ff_cold (a run there takes over 20 minutes), the model's
+SNDR and agreement rows, the decimator's rows, and the parts not built yet (model, decimator,
+drawn second integrator, layout, model and logic faults, datasheet).
+
 ## Run times
 
 - One full-modulator run (`benches/mod_dc.sp`: supply ramp, 10 us of rst, 440 cycles, with its

@@ -94,3 +94,14 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
 - **Margin spread at ss_hot, 105 C**: 5 mismatch samples gave clip_margin_mv of 117-225 mV
   (sigma 47 mV, from mismatch inside the OTA, not the bias current). Open: 30 samples may miss
   100 mV; see `signoff/pending`.
+- **The edge probe missed the edge at ss_cold.** With the bias cell's real current (6.5 uA at
+  ss_cold) the OTA's 50 dB edge moves out to about +-1.0 V, and the probe's sweep (+-1.15 V at
+  tt, +-0.98 V at the high-capacitance corners) ended at 54 dB: the post script refused to give
+  a figure, so that run gave no dc_error either. Fix: a sweep 1.4 times wider (+-1.6 V at tt,
+  +-1.4 V at ss), checked against the probe bench at tt, ss_hot and ss_cold (edges unchanged
+  within 1 mV).
+- **Modulator runs at ff_cold take over 20 minutes.** At ff, -40 C the transient takes twice the
+  time points of tt per cycle (faster edges under the same local-truncation control), so a run
+  needs about 15 minutes alone and over 20 with eight side by side. Open: the runs stop at 12
+  minutes in CI and the three rows measured there (dc_error, swing_low_supply, half_scale_quiet)
+  stand in `signoff/pending` as not measured at ff_cold.
