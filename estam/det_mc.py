@@ -17,12 +17,12 @@ Columns written by the deck (one row per point of the DC sweep):
   vhpos, vhneg   the window's engage levels on the positive and negative side (magnitudes,
                  mV of v2), measured in the same sample by the deck; the same on every row
 """
-import os
 import sys
 
 import numpy as np
 
 from estam import measure as m
+from estam import post
 
 DATA = "det_mc.dat"
 COLUMNS = ["vo", "vx", "voc", "vhpos", "vhneg"]
@@ -70,20 +70,7 @@ def main(argv):
     if argv:
         print(f"error: no arguments expected, got {' '.join(argv)}", file=sys.stderr)
         return 2
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("error: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    path = os.path.join(run_dir, DATA)
-    try:
-        d = m.read_wrdata(path, COLUMNS)
-        out = figures(d)
-    except m.MeasureError as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 1
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return post.run(DATA, COLUMNS, figures)
 
 
 if __name__ == "__main__":

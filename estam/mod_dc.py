@@ -59,7 +59,7 @@ def figures(d):
     }
     # the 50 dB edge of the OTA, from the probe in the same deck, and each integrator's margin
     pe, vo = m.cycle_samples(t, d["ephi1"], d["evo"], 0.0, vth, HOLD_OFFSET)
-    _, vx = m.cycle_samples(t, d["ephi1"], d["evx"], 0.0, vth, HOLD_OFFSET)
+    vx = m.sample_at(t, d["evx"], pe + HOLD_OFFSET)
     sweep = m.sample_at(t, d["ewin"], pe + HOLD_OFFSET) > 0.5
     vo, vx = vo[sweep], vx[sweep]
     eneg, epos = m.gain_edges(vo, vx, LIMIT_DB)
