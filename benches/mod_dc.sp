@@ -68,7 +68,7 @@ re_p1 e_p1s e_p1 200
 re_p1b e_p1bs e_p1b 200
 re_p2 e_p2s e_p2 200
 re_p2b e_p2bs e_p2b 200
-* reset of the integrator: high for the first 10 clocks
+* reset of the integrator: high until 3.9 us (the supply ramp and about 7 clocks)
 ve_rst e_rsts 0 pwl(0 {vdd} 3.9n {vdd} 3.906u {vdd} 3.907u 0)
 ve_rstb e_rstbs 0 pwl(0 0 3.9n 0 3.906u 0 3.907u {vdd})
 re_rst e_rsts e_rst 200
@@ -114,9 +114,9 @@ re_rn e_rns e_xn 10meg
 .save v(phi2) v(rst) v(bs) v(gs) v(vddp) i(vsup) v(vinfs) v(fsrc)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + v(e_op) v(e_on) v(e_xp) v(e_xn) v(e_p1) v(e_win)
-* time-step control: trapezoidal, looser current and charge tolerances than the defaults
-* (abstol 0.1 nA, chgtol 0.1 fC: far below the 10 uA bias currents and the 50 fC of one
-* 0.1 V step on the smallest unit capacitor) and trtol 20 cut iterations by 40 %
+* time-step control: trapezoidal, a looser current tolerance than the default (abstol 0.1 nA,
+* far below the 10 uA bias currents), trtol 20 and KLU: together they cut the run time by about
+* 40 %, with the same bits and v2 to three digits as the defaults over 48 cycles at tt
 .options method=trap abstol=1e-10 trtol=20 klu
 .control
 tran 20n 184u
