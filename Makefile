@@ -1,16 +1,16 @@
-# ESTAM: make runs the main job (the modulator at typical with a default DC input);
-# make test runs what CI runs: the measurement code's tests, then signoff on every configuration.
+# make: the main job, the modulator on transistors at typical with a default DC input.
+# make test: what CI runs (the measurement code's tests, the drawn block, signoff on every configuration).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VIN_FS ?= 0.9
 FSR ?= 0
 PYTHON ?= python3
+KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all run test pytest signoff pending
+.PHONY: all run test pytest layout signoff pending det300 crossings
 
 all: run
 
-# The modulator on transistors at typical, DC input VIN_FS of full scale in range FSR:
-# prints the decoded value, the engage count, the swing margin and the supply power.
+# the decoded value, engage count, decision errors, swing margin and supply power
 run:
 	signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.8 --at fsr=$(FSR) --at vin_fs=$(VIN_FS) -j 1
 
@@ -19,10 +19,25 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole. A FAIL or ERROR verdict stops make; the pending list is printed.
-signoff:
+layout: build/gds/int2.gds
+
+build/gds/int2.gds: layout/int2.py
+	$(KLAYOUT_PY) layout/int2.py $@
+
+# every configuration, whole; a FAIL or ERROR verdict stops make
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "=== signoff run $$c"; signoff run $$c; done
 	@$(MAKE) --no-print-directory pending
 
 pending:
 	@echo "=== signoff/pending (what is not met or not built yet)"; cat signoff/pending
+
+# outside CI: the detector under 300 mismatch samples at both temperatures; the worst of each row
+# stands in build/det300/spec/table.md
+det300:
+	signoff sim signoff/estam.toml det_mc --corner ss_hot --at temp=-40,105 --samples 300 -j 8 --out build/det300
+	cat build/det300/spec/table.md
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+crossings:
+	$(PYTHON) tools/crossings.py -j 8

@@ -1,7 +1,7 @@
 mod_swing: peak second-integrator swing at full scale, with adaptation and without
 * Stretch row swing_reduction. Two modulators in one run, fed from the same bench sources:
 * xa adapts (adapt_en = 1), xn holds the extra capacitor out (adapt_en = 0). Condition fsr, vin_fs.
-* estam/mod_swing.py compares the peaks of v2 over the settled window (cycles 300 to 428), and
+* estam/mod_swing.py compares the peaks of v2 over the settled window (cycles 100 to 228), and
 * counts the cycles whose bits differ between the two (the adaptation is meant to change no bit).
 .include $ROOT/cells/int1.spice
 .include $ROOT/cells/int2.spice
@@ -54,7 +54,7 @@ xlgsn phi1n gsn 0 0 vddn vddn qgsn sky130_fd_sc_hd__dfxtp_1
 * time-step control as in benches/mod_dc.sp
 .options method=trap abstol=1e-10 trtol=20 klu
 .control
-tran 20n 184u
+tran 20n 105u
 if length(time) < 100
   echo "error: the transient stopped early"
   quit 1

@@ -6,7 +6,7 @@ waveform that never crosses, too few samples. None returns a default in place of
 
 Definitions (the specification's):
 - decoded value: the bits (+1/-1) weighted by a triangular window, in units of full scale;
-- settled window: cycles 300 to 428 after rst falls (a triangular window of 2 x 64 bits);
+- settled window: cycles 100 to 228 after rst falls (a triangular window of 2 x 64 bits);
 - clipping: the differential output at which the OTA's incremental DC gain falls to 50 dB.
 """
 import math
@@ -102,8 +102,9 @@ def cycle_samples(t, clk, v, t_start, vth, offset):
 
 
 def cycles_after_reset(t, rst, clk, vth, need):
-    """Rising edges of clk after the one falling edge of rst: cycle n (from 1) starts at
-    edges[n - 1]. Fails unless rst fell exactly once and at least `need` cycles follow."""
+    """The one falling edge of rst, and the rising edges of clk after it: cycle n (from 1)
+    starts at edges[n - 1]. Returns (fall, edges). Fails unless rst fell exactly once and at
+    least `need` cycles follow."""
     falls = crossings(t, rst, vth, -1)
     if falls.size != 1:
         raise MeasureError(f"rst fell {falls.size} times; the bench releases it once")
@@ -111,7 +112,7 @@ def cycles_after_reset(t, rst, clk, vth, need):
     edges = edges[edges > falls[0]]
     if edges.size < need:
         raise MeasureError(f"{edges.size} cycles after rst fell; need {need}")
-    return edges
+    return float(falls[0]), edges
 
 
 def to_bits(samples, vth):
@@ -143,12 +144,57 @@ def decode(bits, half=64):
     return float(np.dot(w, b) / w.sum())
 
 
-def settled_window(first=300, last=428):
+def settled_window(first=100, last=228):
     """Cycle numbers of the settled window (after rst falls), first inclusive, last exclusive:
-    the 128 cycles 300 ... 427, as 2 x 64 for the triangular window."""
+    the 128 cycles 100 ... 227, as 2 x 64 for the triangular window."""
     if not 0 < first < last:
         raise MeasureError("settled_window: need 0 < first < last")
     return first, last
+
+
+def decision_errors(v_held, bits, vos=0.0, band=0.005):
+    """Decisions that do not follow their input: the count of cycles whose bit (+1/-1) is not
+    the sign of (v_held - vos) while abs(v_held - vos) >= band. v_held is the comparator's
+    input at each decision, vos its own offset."""
+    v = np.asarray(v_held, float) - vos
+    b = np.asarray(bits)
+    if v.shape != b.shape or v.size == 0:
+        raise MeasureError("decision_errors: need equal, non-empty held inputs and bits")
+    if not np.all((b == 1) | (b == -1)):
+        raise MeasureError("decision_errors: bits must be +1 or -1")
+    if not band > 0:
+        raise MeasureError("decision_errors: the band must be positive")
+    clear = np.abs(v) >= band
+    return int(np.count_nonzero(clear & (np.sign(v) != b)))
+
+
+def last_before(events, times):
+    """For each of `times`, the latest of `events` before it; fails where there is none."""
+    ev = np.sort(np.asarray(events, float))
+    times = np.asarray(times, float)
+    i = np.searchsorted(ev, times, side="left") - 1
+    if np.any(i < 0):
+        raise MeasureError("last_before: a time has no event before it")
+    return ev[i]
+
+
+def sweep_edges(vo, vx, voc, limit_db=50.0, cm_drift_max=0.05):
+    """50 dB clipping edges from a DC sweep of an OTA whose CMFB control is held: as
+    gain_edges, and fails where the output common mode voc moves more than cm_drift_max
+    inside the edges from its value at mid-swing (the held control no longer stands for the
+    clocked CMFB there)."""
+    vo = np.asarray(vo, float)
+    voc = np.asarray(voc, float)
+    if voc.shape != vo.shape:
+        raise MeasureError("sweep_edges: vo and voc differ in length")
+    edge_neg, edge_pos = gain_edges(vo, vx, limit_db)
+    inside = (vo >= edge_neg) & (vo <= edge_pos)
+    mid = int(np.argmin(np.abs(vo)))
+    drift = float(np.max(np.abs(voc[inside] - voc[mid])))
+    if drift > cm_drift_max:
+        raise MeasureError(f"output common mode moved {1e3 * drift:.0f} mV inside the edges "
+                           f"(limit {1e3 * cm_drift_max:.0f} mV): the held CMFB is no model")
+    return edge_neg, edge_pos
 
 
 def count_rises(states):

@@ -1,78 +1,63 @@
-"""Post-processing of the modulator bench (benches/mod_dc.sp and benches/mod_swing.sp).
+"""Figures of benches/mod_dc.sp (and the cycle timing that benches/mod_swing.sp shares).
 
-Run by signoff after each run of the deck, in the project's root, as
-    python3 -m estam.mod_dc [mod_dc|mod_swing]
-It reads $SIGNOFF_DIR/mod_dc.dat (written by the deck with wrdata) and prints figures as
-`name = number`. Any failure to measure exits non-zero with the reason: no figure is ever
-printed from data it could not judge.
-
-Columns written by the deck:
-  time      the scale
-  phi2      the phi2 pin of the modulator
-  rst       the rst pin
-  bs, gs    the bitstream and gain-state outputs (at their flip-flop loads)
-  v1d, v2d  the integrators' differential outputs
-  vddp, isup  the supply pin's voltage and the supply current into it
-  vinfs, fsr  the row conditions, as bench node voltages
-  evo, evx, ephi1  the 50 dB edge probe: output and input of its OTA, and its phi1
-  ewin      high (1 V) during the probe's slow sweep, where each hold sample is a DC point
+Run by signoff after the deck as `python3 -m estam.mod_dc`; reads mod_dc.dat and edge.dat in
+$SIGNOFF_DIR and prints `name = number` lines, or exits non-zero with the reason.
 """
 import sys
+
+import numpy as np
 
 from estam import measure as m
 from estam import post
 
 PERIOD = 390.625e-9          # 1 / 2.56 MHz
 SAMPLE_OFFSET = PERIOD / 4   # bits and gain state are read mid-p2, where both are still
-HOLD_OFFSET = 180e-9         # the edge probe is read at the end of its hold phase p1
+DECISION_LEVEL = 0.25        # of vdd, on p1's rise: the comparator's clock before it decides
 FIRST, LAST = m.settled_window()
+RUN_CYCLES = 240             # the deck runs this many cycles after rst falls
 LIMIT_DB = 50.0
 
-COLUMNS = ["phi2", "rst", "bs", "gs", "v1d", "v2d", "vddp", "isup", "vinfs", "fsr",
-           "evo", "evx", "ephi1", "ewin"]
+COLUMNS = ["phi2", "rst", "bs", "gs", "p1", "v1d", "v2d", "vddp", "isup", "vinfs", "fsr"]
+EDGE_COLUMNS = ["evo", "evx", "evoc"]
 
 
-def figures(d):
-    """All of the bench's figures from the columns of one run. Returns a dict."""
+def figures(d, e):
+    """All of the bench's figures from the transient's columns d and the edge probe's DC
+    sweep e. Returns a dict."""
     t = d["time"]
     vdd = float(d["vddp"][-1])
     vth = vdd / 2
-    edges = m.cycles_after_reset(t, d["rst"], d["phi2"], vth, LAST)[:LAST]   # cycle n: edges[n - 1]
-    bs = m.sample_at(t, d["bs"], edges + SAMPLE_OFFSET)
-    gs = m.sample_at(t, d["gs"], edges + SAMPLE_OFFSET)
-    bits = m.to_bits(bs, vth)
-    gsb = m.to_bits(gs, vth)
-    win = slice(FIRST - 1, LAST - 1)
-    decoded = m.decode(bits[win], half=(LAST - FIRST) // 2)
+    fall, edges = m.cycles_after_reset(t, d["rst"], d["phi2"], vth, RUN_CYCLES)
+    edges = edges[:RUN_CYCLES]                       # cycle n starts at edges[n - 1]
+    bits = m.to_bits(m.sample_at(t, d["bs"], edges + SAMPLE_OFFSET), vth)
+    gsb = m.to_bits(m.sample_at(t, d["gs"], edges + SAMPLE_OFFSET), vth)
+    decoded = m.decode(bits[FIRST - 1:LAST - 1], half=(LAST - FIRST) // 2)
     vin = float(d["vinfs"][-1])
     t0, t1 = edges[FIRST - 1], edges[LAST - 1]
-    inwin = (t >= t0) & (t <= t1)
-    out = {
+    run = t >= fall                                   # every cycle from rst falling
+    # the decision of cycle n: p1's last rise before cycle n's p2
+    p1_rises = m.crossings(t, d["p1"], DECISION_LEVEL * vdd, +1)
+    held = m.sample_at(t, d["v2d"], m.last_before(p1_rises[p1_rises > fall], edges))
+    eneg, epos = m.sweep_edges(e["evo"], e["evx"], e["evoc"], LIMIT_DB)
+    margins = {
+        "v1": m.swing_margin(eneg, epos, d["v1d"][run]),
+        "v2": m.swing_margin(eneg, epos, d["v2d"][run]),
+    }
+    return {
         "decoded_fs": decoded,
         "vin_fs": vin,
         "err_pct": 100.0 * abs(decoded - vin),
-        "engages": m.count_rises(gsb[FIRST - 2:LAST - 1]),
-        "gs_cycles": int((gsb[: LAST - 1] > 0).sum()),
-        "v1_peak_mv": 1e3 * float(abs(d["v1d"][inwin]).max()),
-        "v2_peak_mv": 1e3 * float(abs(d["v2d"][inwin]).max()),
+        "engages": m.count_rises(np.concatenate([[-1], gsb])),
+        "gs_cycles": int((gsb > 0).sum()),
+        "decision_errors": m.decision_errors(held, bits),
+        "v1_peak_mv": 1e3 * float(abs(d["v1d"][run]).max()),
+        "v2_peak_mv": 1e3 * float(abs(d["v2d"][run]).max()),
         "power_mw": 1e3 * m.mean_power(t, d["vddp"], d["isup"], t0, t1),
+        "edge_neg_mv": 1e3 * eneg,
+        "edge_pos_mv": 1e3 * epos,
+        "swing_margin_mv": 1e3 * m.worst(margins, "min")[1],
     }
-    # the 50 dB edge of the OTA, from the probe in the same deck, and each integrator's margin
-    pe, vo = m.cycle_samples(t, d["ephi1"], d["evo"], 0.0, vth, HOLD_OFFSET)
-    vx = m.sample_at(t, d["evx"], pe + HOLD_OFFSET)
-    sweep = m.sample_at(t, d["ewin"], pe + HOLD_OFFSET) > 0.5
-    vo, vx = vo[sweep], vx[sweep]
-    eneg, epos = m.gain_edges(vo, vx, LIMIT_DB)
-    out["edge_neg_mv"] = 1e3 * eneg
-    out["edge_pos_mv"] = 1e3 * epos
-    margins = {
-        "v1": m.swing_margin(eneg, epos, d["v1d"][inwin]),
-        "v2": m.swing_margin(eneg, epos, d["v2d"][inwin]),
-    }
-    _, worst = m.worst(margins, "min")
-    out["swing_margin_mv"] = 1e3 * worst
-    return out
 
 
 if __name__ == "__main__":
-    sys.exit(post.run("mod_dc.dat", COLUMNS, figures))
+    sys.exit(post.run("mod_dc.dat", COLUMNS, figures, more=[("edge.dat", EDGE_COLUMNS)]))

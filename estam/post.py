@@ -10,15 +10,16 @@ import sys
 from estam import measure as m
 
 
-def run(filename, columns, figures):
-    """Read $SIGNOFF_DIR/filename (columns as named), compute figures(data) -> dict, print it.
-    Returns the exit status."""
+def run(filename, columns, figures, more=()):
+    """Read $SIGNOFF_DIR/filename (columns as named) and each further (filename, columns) of
+    `more`, compute figures(data, *more_data) -> dict, print it. Returns the exit status."""
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
         print("error: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        out = figures(m.read_wrdata(os.path.join(run_dir, filename), columns))
+        data = [m.read_wrdata(os.path.join(run_dir, f), c) for f, c in [(filename, columns), *more]]
+        out = figures(*data)
     except m.MeasureError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

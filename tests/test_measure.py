@@ -25,7 +25,15 @@ CASES = os.path.join(ROOT, "tests", "cases")
 @pytest.fixture(scope="module")
 def cases():
     make_cases.main()
-    return {k: os.path.join(CASES, f"mod_dc_{k}.dat") for k in ("pos", "neg")}
+    c = {k: os.path.join(CASES, f"mod_dc_{k}.dat") for k in ("pos", "neg")}
+    c["edge"] = os.path.join(CASES, "edge.dat")
+    c["edge_bowed"] = os.path.join(CASES, "edge_bowed.dat")
+    return c
+
+
+def load(cases, key, edge="edge"):
+    return (m.read_wrdata(cases[key], mod_dc.COLUMNS),
+            m.read_wrdata(cases[edge], mod_dc.EDGE_COLUMNS))
 
 
 # --- decoding ---------------------------------------------------------------------------
@@ -55,8 +63,8 @@ def test_decode_weights_are_triangular():
 
 @pytest.mark.parametrize("u", [0.9, -0.9, 0.5, -0.503, 0.123])
 def test_decode_ideal_loop(u):
-    ys, _, _ = make_cases.ideal_bits(u, 428)
-    assert m.decode(ys[299:427]) == pytest.approx(u, abs=0.01)
+    ys, _, _ = make_cases.ideal_bits(u, 228)
+    assert m.decode(ys[99:227]) == pytest.approx(u, abs=0.01)
 
 
 def test_decode_rejects_bad_bits():
@@ -191,12 +199,12 @@ def test_read_wrdata_fails_on_bad_files(tmp_path):
 # --- the modulator bench's post-processing on synthetic records -------------------------
 
 def test_mod_dc_figures_positive(cases):
-    d = m.read_wrdata(cases["pos"], mod_dc.COLUMNS)
-    f = mod_dc.figures(d)
+    f = mod_dc.figures(*load(cases, "pos"))
     assert f["decoded_fs"] == pytest.approx(0.897, abs=0.01)
     assert f["err_pct"] < 1.0
-    assert f["engages"] == 2             # cycles 305-306 and 350
+    assert f["engages"] == 2             # cycles 105-106 and 150
     assert f["gs_cycles"] == 3
+    assert f["decision_errors"] == 2     # cycles 30 and 235
     assert f["power_mw"] == pytest.approx(1.8 * 0.8, rel=0.01)
     assert f["edge_pos_mv"] == pytest.approx(1e3 * make_cases.edge(make_cases.VK_POS), abs=10)
     assert f["edge_neg_mv"] == pytest.approx(-1e3 * make_cases.edge(make_cases.VK_NEG), abs=10)
@@ -208,11 +216,44 @@ def test_mod_dc_figures_positive(cases):
 
 
 def test_mod_dc_figures_negative(cases):
-    d = m.read_wrdata(cases["neg"], mod_dc.COLUMNS)
-    f = mod_dc.figures(d)
+    f = mod_dc.figures(*load(cases, "neg"))
     assert f["decoded_fs"] == pytest.approx(-0.903, abs=0.01)   # a swapped sign gives +0.9
-    assert f["engages"] == 0                                     # cycle 50 is before the window
+    assert f["engages"] == 1                                     # high from the first cycle
     assert f["gs_cycles"] == 1
+    assert f["decision_errors"] == 0
+
+
+def test_mod_dc_edges_fail_on_a_moving_common_mode(cases):
+    with pytest.raises(m.MeasureError, match="common mode"):
+        mod_dc.figures(*load(cases, "pos", edge="edge_bowed"))
+
+
+def test_decision_errors_known_counts():
+    v = np.array([0.020, -0.030, 0.004, -0.004, 0.006, -0.050])
+    right = np.array([1, -1, 1, -1, 1, -1])
+    assert m.decision_errors(v, right) == 0
+    # flipped inside the 5 mV band: not counted; flipped outside it: counted
+    assert m.decision_errors(v, np.array([1, -1, -1, 1, 1, -1])) == 0
+    assert m.decision_errors(v, np.array([-1, 1, 1, -1, -1, 1])) == 4
+    # against the comparator's own threshold: with vos = 10 mV, 4 mV is a -1 decision
+    assert m.decision_errors(v, right, vos=0.010) == 1
+    assert m.decision_errors(v, np.array([1, -1, -1, -1, 1, -1]), vos=0.010) == 0
+
+
+def test_decision_errors_rejects_bad_input():
+    with pytest.raises(m.MeasureError):
+        m.decision_errors(np.zeros(3), np.array([1, -1]))
+    with pytest.raises(m.MeasureError):
+        m.decision_errors(np.zeros(2), np.array([1, 0]))
+    with pytest.raises(m.MeasureError):
+        m.decision_errors(np.zeros(0), np.zeros(0))
+
+
+def test_last_before():
+    ev = np.array([1.0, 3.0, 5.0])
+    assert list(m.last_before(ev, [1.5, 3.0, 9.0])) == [1.0, 1.0, 5.0]
+    with pytest.raises(m.MeasureError):
+        m.last_before(ev, [0.5])
 
 
 def test_mod_dc_main_fails_without_data(tmp_path):
@@ -224,13 +265,19 @@ def test_mod_dc_main_fails_without_data(tmp_path):
     r = subprocess.run([sys.executable, "-m", "estam.mod_dc"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     assert r.returncode != 0 and "no column" in r.stderr
+    # a whole transient record but no edge sweep
+    make_cases.record(str(tmp_path / "mod_dc.dat"), 0.5, 0)
+    r = subprocess.run([sys.executable, "-m", "estam.mod_dc"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "edge.dat" in r.stderr and "=" not in r.stdout
 
 
 def test_cycles_after_reset():
     t = np.linspace(0, 20, 20001)
     clk = np.where((t % 1) < 0.5, 1.0, 0.0)
     rst = np.where(t < 4.3, 1.0, 0.0)
-    e = m.cycles_after_reset(t, rst, clk, 0.5, 10)
+    fall, e = m.cycles_after_reset(t, rst, clk, 0.5, 10)
+    assert fall == pytest.approx(4.3, abs=2e-3)
     assert e[0] == pytest.approx(5.0, abs=2e-3) and e.size == 16   # rises at 5, 6, ..., 20
     with pytest.raises(m.MeasureError):
         m.cycles_after_reset(t, rst, clk, 0.5, 17)          # too few cycles
@@ -238,7 +285,7 @@ def test_cycles_after_reset():
         m.cycles_after_reset(t, np.ones_like(t), clk, 0.5, 1)   # rst never fell
 
 
-def swing_record(peak_a, peak_n, ncyc=440, pts=8, T=390.625e-9, vdd=1.8):
+def swing_record(peak_a, peak_n, ncyc=252, pts=8, T=390.625e-9, vdd=1.8):
     t = np.arange(ncyc * pts) * (T / pts)
     ph = (t % T) / T
     phi2 = np.where((ph > 0.5) & (ph < 0.97), vdd, 0.0)

@@ -1,8 +1,9 @@
 """Plot of one modulator run (benches/mod_dc.sp): the integrators' outputs, the gain state and the
-bitstream around the settled window. Writes a small PNG for the README.
+bitstream from rst falling, the settled window shaded. Writes a small PNG for the README.
 
-    python3 tools/plot_mod_dc.py RUN_DIR/mod_dc.dat OUT.png "caption naming the run"
+    python3 tools/plot_mod_dc.py RUN_DIR OUT.png "caption naming the run"
 """
+import os
 import sys
 
 import matplotlib
@@ -15,14 +16,14 @@ from estam import measure as m     # noqa: E402
 from estam import mod_dc           # noqa: E402
 
 
-def main(path, out, caption):
-    d = m.read_wrdata(path, mod_dc.COLUMNS)
-    f = mod_dc.figures(d)
+def main(run_dir, out, caption):
+    d = m.read_wrdata(os.path.join(run_dir, "mod_dc.dat"), mod_dc.COLUMNS)
+    e = m.read_wrdata(os.path.join(run_dir, "edge.dat"), mod_dc.EDGE_COLUMNS)
+    f = mod_dc.figures(d, e)
     t = d["time"]
     vth = d["vddp"][-1] / 2
-    edges = m.cycles_after_reset(t, d["rst"], d["phi2"], vth, mod_dc.LAST)
-    n0 = 250
-    t0, t1 = edges[n0 - 1], edges[-1]
+    _, edges = m.cycles_after_reset(t, d["rst"], d["phi2"], vth, mod_dc.RUN_CYCLES)
+    t0, t1 = edges[0], edges[mod_dc.RUN_CYCLES - 1]
     w = (t >= t0) & (t <= t1)
     cyc = lambda x: (x - edges[0]) / mod_dc.PERIOD + 1     # cycle number after rst fell
     fig, ax = plt.subplots(3, 1, figsize=(8, 5.2), sharex=True,
@@ -37,13 +38,13 @@ def main(path, out, caption):
     ax[0].set_ylabel("differential (V)")
     ax[0].legend(loc="lower left", fontsize=7, ncol=2)
     ax[0].set_title(f"{caption}\ninput {f['vin_fs']:+.2f} FS, decoded {f['decoded_fs']:+.4f} FS, "
-                    f"{f['engages']} engages in the window, swing margin {f['swing_margin_mv']:.0f} mV "
+                    f"{f['engages']} engages, swing margin {f['swing_margin_mv']:.0f} mV "
                     "(red: 50 dB edges)", fontsize=8)
     ax[1].plot(cyc(t[w]), d["gs"][w], lw=0.6, color="C2")
     ax[1].set_ylabel("gs (V)")
     ax[2].plot(cyc(t[w]), d["bs"][w], lw=0.4, color="C3")
     ax[2].set_ylabel("bs (V)")
-    ax[2].set_xlabel("cycle after rst fell (settled window 300-428 shaded)")
+    ax[2].set_xlabel(f"cycle after rst fell (settled window {mod_dc.FIRST}-{mod_dc.LAST} shaded)")
     for a in ax:
         a.axvspan(mod_dc.FIRST, mod_dc.LAST, color="0.9", zorder=0)
     fig.tight_layout()

@@ -3,7 +3,8 @@
 Each record is what benches/mod_dc.sp writes with wrdata, made here from an ideal loop:
   x1 += (u - y)/2,  x2 += x1/2 - y/2,  y = sign(x2)
 with v1 = (2/7) x1 and v2 = x2/3, ideal clocks, a gain state that is high on chosen cycles,
-a supply current of known mean, and an edge probe whose OTA has a known gain curve:
+wrong decisions on chosen cycles, a supply current of known mean, and (edge.dat) the edge
+probe's DC sweep of an OTA with a known gain curve:
   A(vo) = A0 / (1 + (vo / vk)^4)  (vk differs on each side)
 so that the 50 dB edges are known in closed form: vo = vk (A0/316.23 - 1)^(1/4).
 """
@@ -34,18 +35,23 @@ def ideal_bits(u, n, x1=0.0, x2=0.0):
     return np.array(ys), np.array(x1s), np.array(x2s)
 
 
-def record(path, u, fsr, vdd=1.8, ncyc=440, rst_cycles=10, gs_on=(), i_mean=0.8e-3):
+def record(path, u, fsr, vdd=1.8, ncyc=252, rst_cycles=10, gs_on=(), flips=(), i_mean=0.8e-3):
     pts = 16                                  # points a cycle
-    t = np.arange(ncyc * pts) * (T / pts)
-    ph = (t % T) / T
+    i = np.arange(ncyc * pts)
+    t = i * (T / pts)
+    ph = (i % pts) / pts                      # from the index: t % T rounds across cycles
     phi2 = np.where((ph > 0.5) & (ph < 0.97), vdd, 0.0)
-    ephi1 = np.where((ph > 0.0) & (ph < 0.47), vdd, 0.0)
-    t_rst = rst_cycles * T + 0.25 * T
+    # p1 rises just after each cycle's step of v1, v2: the decision sees that cycle's v2
+    p1 = np.where((ph > 0.02) & (ph < 0.47), vdd, 0.0)
+    t_rst = rst_cycles * T - 0.1 * T
     rst = np.where(t < t_rst, vdd, 0.0)
     ys, x1s, x2s = ideal_bits(u, ncyc - rst_cycles)
-    cyc = np.floor(t / T).astype(int)
+    cyc = i // pts
     k = np.clip(cyc - rst_cycles, 0, len(ys) - 1)
-    bs = np.where(ys[k] > 0, vdd, 0.0)
+    yk = ys[k].copy()
+    for n in flips:                           # wrong decisions on chosen cycles
+        yk[cyc == rst_cycles + n - 1] *= -1
+    bs = np.where(yk > 0, vdd, 0.0)
     bs[cyc < rst_cycles] = 0.0
     # cycle n after rst is the n-th phi2 edge after t_rst: that is cycle index rst_cycles + n - 1
     gs = np.zeros_like(t)
@@ -55,28 +61,42 @@ def record(path, u, fsr, vdd=1.8, ncyc=440, rst_cycles=10, gs_on=(), i_mean=0.8e
     v2d = x2s[k] / 3
     isup = i_mean * (1 + 0.5 * np.sin(2 * np.pi * t / T))    # mean is i_mean over whole cycles
     vddp = np.full_like(t, vdd)
-    # edge probe: a slow sweep of vo from -1.1 to +1.1 V, vx = integral of dvo / A(vo)
-    vo = np.linspace(-1.1, 1.1, t.size)
+    cols = {"phi2": phi2, "rst": rst, "bs": bs, "gs": gs, "p1": p1, "v1d": v1d, "v2d": v2d,
+            "vddp": vddp, "isup": isup, "vinfs": np.full_like(t, u),
+            "fsr": np.full_like(t, fsr * vdd)}
+    write(path, "time", t, cols)
+    return x2s / 3
+
+
+def edge_record(path, cm_bow=0.0):
+    """The edge probe's DC sweep: vo from -1.1 to +1.1 V, vx = integral of dvo / A(vo), and an
+    output common mode that bows by cm_bow at the ends."""
+    vd = np.linspace(-18e-3, 18e-3, 361)
+    vo = np.linspace(-1.1, 1.1, vd.size)
     vk = np.where(vo >= 0, VK_POS, VK_NEG)
     a = A0 / (1 + (vo / vk) ** 4)
     vx = np.concatenate([[0.0], np.cumsum(np.diff(vo) / a[1:])])
     vx -= np.interp(0.0, vo, vx)
-    cols = {"phi2": phi2, "rst": rst, "bs": bs, "gs": gs, "v1d": v1d, "v2d": v2d,
-            "vddp": vddp, "isup": isup, "vinfs": np.full_like(t, u),
-            "fsr": np.full_like(t, fsr * vdd), "evo": vo, "evx": vx, "ephi1": ephi1,
-            "ewin": np.where((t > 5e-6) & (t < 165e-6), 1.0, 0.0)}
+    voc = 0.8 + cm_bow * (vo / 1.1) ** 2
+    write(path, "v-sweep", vd, {"evo": vo, "evx": vx, "evoc": voc})
+
+
+def write(path, scale, x, cols):
     with open(path, "w") as f:
-        f.write("time " + " ".join(cols) + "\n")
-        for i in range(t.size):
-            f.write(f"{t[i]:.9e} " + " ".join(f"{c[i]:.9e}" for c in cols.values()) + "\n")
+        f.write(scale + " " + " ".join(cols) + "\n")
+        for i in range(x.size):
+            f.write(f"{x[i]:.9e} " + " ".join(f"{c[i]:.9e}" for c in cols.values()) + "\n")
 
 
 def main():
     # 0.9 FS (0.897, offset from the exact fraction as the benches' own inputs are not):
-    # gain state high on cycles 305 and 306 and 350: two engages in the window, three cycles
-    record(os.path.join(HERE, "mod_dc_pos.dat"), 0.897, 0, gs_on=(305, 306, 350))
-    # -0.9 FS, gain state high on cycle 50 only (before the window): no engage, one cycle
-    record(os.path.join(HERE, "mod_dc_neg.dat"), -0.903, 1, gs_on=(50,))
+    # gain state high on cycles 105, 106 and 150: two engages, three cycles; wrong decisions
+    # on cycles 30 and 235 (outside the settled window)
+    record(os.path.join(HERE, "mod_dc_pos.dat"), 0.897, 0, gs_on=(105, 106, 150), flips=(30, 235))
+    # -0.9 FS, gain state high on the first cycle only: one engage, one cycle; no wrong decision
+    record(os.path.join(HERE, "mod_dc_neg.dat"), -0.903, 1, gs_on=(1,))
+    edge_record(os.path.join(HERE, "edge.dat"))
+    edge_record(os.path.join(HERE, "edge_bowed.dat"), cm_bow=0.2)
 
 
 if __name__ == "__main__":

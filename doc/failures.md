@@ -105,3 +105,39 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   needs about 15 minutes alone and over 20 with eight side by side. Open: the runs stop at 12
   minutes in CI and the three rows measured there (dc_error, swing_low_supply, half_scale_quiet)
   stand in `signoff/pending` as not measured at ff_cold.
+
+## Second integrator layout (layout/int2.py)
+
+- **met3 below its minimum area** at the via stacks on the OTA's MIM top plates (0.13 um^2
+  against 0.24; both KLayout and Magic). Cause: only the two via pads made the met3 there. Fix:
+  a 0.5 x 0.5 um met3 landing pad.
+- **Gate-contact rules on small transistors**: gate met1 pads under their minimum area (0.067
+  against 0.083 um^2), npc shapes of per-finger pads 0.09 um apart, the poly bar not enclosing
+  the outer gate contact. Fix: pads at least 0.4 um wide, one npc box a device, the bar 0.165 um
+  past the outer contacts.
+- **176 fF of wiring on the summing node sp** in the first extraction. Cause: the summing-side
+  tracks spanned the whole half-array in every channel. Fix: each track stops at its farthest
+  plate: 124 fF.
+- **Sink fingers of the wrong width**, found by reading before the first LVS run: the
+  interdigitated sinks split each device's whole W rather than W/2 over its two fingers. Fix:
+  fingers of W/2.
+
+## OTA output swing (cells/ota.spice)
+
+- **The sources' output resistance collapsed.** Lowering vbpc to give the PMOS cascode room left
+  the sources at Vsd 0.24 V against a Vdsat of 0.21 V (gm/gds 75 -> 17): the 50 dB edge fell from
+  0.61 to 0.44 V. Fix: sources widened to 100 um (Vdsat 0.17 V) first, then Vsd set to 0.28 V.
+- **One wide mirror device ran 12 % high.** A single 16 um device in place of four 4 um units put
+  88 uA into each source instead of 79 uA (the kit's width-dependent threshold); edge 0.55 V.
+  Fix: four separate instances equal to the diode's.
+- **A long PMOS cascode cost phase margin.** L = 1 um (W = 40) gave 65 dB and a 0.73 V edge at
+  ss_hot but 53 deg at tt (hold phase, Cx in) from the folding-node pole. Fix: L = 0.65 um,
+  W = 26, two fingers with the source inside: 64 deg.
+- **Longer sinks lowered the edge** (L = 2 um: 0.73 -> 0.66 V), since the L = 1 um cascode-bias
+  replica no longer tracked them. The sinks stay at L = 1 um.
+- **A larger vbnc stack put the sinks near triode** (Vds 0.20 V, gm/gds 15). Fix: the replica at
+  1.5/2 um: 0.29 V.
+- **The edge spread came from the cascode current, not the detector.** Edge sigma 26-31 mV
+  against VH sigma 4-5 mV: the cascode current is the difference of 158 uA of sources and a
+  100 uA tail, so a few per cent in the 4 um^2 vbp path became about 7 % of it. Fix: a four-unit
+  vbp path and larger bias diodes: edge sigma 26 -> 12 mV (10 samples, ss_hot).
