@@ -142,8 +142,8 @@ if vocerr gt 5e-3
   echo "error: the edge probe's output common mode is" $&vocerr "V off vcm after the trim"
   quit 1
 end
-* vo = 100 vd plus offset, 10 mV steps, past both edges
-dc ve_dm -18m 18m 100u
+* vo = 100 vd plus offset, 20 mv steps to +-1.5 v (10 mv steps move the edge 2 mv)
+dc ve_dm -15m 15m 200u
 let evo = v(e_op) - v(e_on)
 let evx = v(e_xp) - v(e_xn)
 let evoc = (v(e_op) + v(e_on))/2
