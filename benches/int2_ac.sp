@@ -1,209 +1,125 @@
-int2_ac: stability of the second integrator's OTA in its own load, integration phase p2 and hold phase p1
-* Condition {lowgain}: 0 = Cx out, 1 = Cx in parallel with Cf2, 2 = Cx from X to VCM (charge return).
-* In the hold phase p1, Cx is in for lowgain = 1 and out for 0 and 2.
-* Figures: ugbw_mhz (differential loop, p2), pm_p2_deg, pm_p1_deg, ugbw_p1_mhz,
-*          pm_deg = the lower of pm_p2_deg and pm_p1_deg, cm_pm_deg (CM loop, lower of p1 and p2).
-*
-* Method. Differential loop: broken at the OTA outputs with Tian's double injection (a series
-* voltage source and a shunt current source on each output, driven differentially), exact for a
-* single loop whatever the impedances on both sides:
-*   Tv = -v(pin)/v(load) (voltage run), Ti = -i(out of pin)/i(into load) (current run),
-*   T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* Common-mode loop: the SC CMFB closes inside the cell (outputs -> sense caps -> cmc -> sinks), so a
-* break at the pins does not cut it; its return ratio is taken at the CMFB sinks instead (below).
-* Bench fixtures, not part of the circuit:
-*   - resistors across each Cf (output to X) give X a DC operating point: 1 TOhm (open) in the
-*     transient, 10 MOhm in the AC runs, where they must win over the off switches' leakage at
-*     105 C; their corner with Cf (27 kHz for 0.6 pF) is three decades below the crossovers.
-*   - the SC CMFB has no DC path: a clocked transient runs first, the settled CMFB control voltage
-*     xdut.cmc is read from it, and for the AC analysis the node is held by a bleed from a bench
-*     source. The bleed is 100 MOhm, not 1 TOhm: the off CMFB switches leak into cmc (~1e-11 A
-*     at 27 C, far more at 105 C) and a 1 TOhm bleed does not hold the node against them. Its
-*     pole (~5 kHz on ~0.3 pF) is far below the crossovers (tens of MHz). The source starts at the settled value and is trimmed by bisection so
-*     that the AC operating point has the transient's output common mode (the CM gain from cmc to
-*     the outputs is ~60 dB, so a reading error of 1 mV would otherwise move the outputs by ~1 V).
-*   - phases are held static for each AC run (the state of the phase analysed).
-*   - ib comes from the bias cell itself.
-*   - clocks p1, p2 and the tg gate levels come from bench sources through 200 Ohm (no phases cell
-*     yet); the p1d/p2d switches share the p1/p2 levels.
+int2_ac: loop gains of the second integrator's OTA inside int2, integration phase p2 and hold phase p1
+* a template: estam/int2_ac.py fills in its fields and runs it in $SIGNOFF_DIR
+.include "@header@"
+.include "@cells@"
 
-.param lg = {lowgain}
-* tg gate levels of the Cx switches (high = on), as (level in p1, level in p2):
-*   tx1 X-Cx: lg1 (1,1), lg2 (0,1); tx2 Cx-output: lg1 (1,1); tx3 Cx-VCM: lg2 (0,1)
-.param gx1p1 = {lg == 1 ? vdd : 0}
-.param gx1p2 = {lg >= 1 ? vdd : 0}
-.param gx2p1 = {lg == 1 ? vdd : 0}
-.param gx2p2 = {lg == 1 ? vdd : 0}
-.param gx3p1 = 0
-.param gx3p2 = {lg == 2 ? vdd : 0}
-
-* ---- supplies, references, bias ----
-vsup vsups 0 {vdd}
+* supplies and references (fixtures)
+vsup vsups 0 @vdd@
 rsup vsups vdd 1
-vvcm vcms 0 {vcm}
+vvcm vcms 0 @vcm@
 rvcm vcms vcm 100
-* bench fixture for ib: 10 uA with 10 MOhm in parallel
-* ib from the bias cell (the real reference current at this corner); its other outputs are
-* loaded by consumer-like diodes
-xbias ib ib_2 ib_d ib_c vdd 0 bias
-xl2 ib_2 ib_2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xl3 ib_d ib_d 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xl4 ib_c ib_c 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* lowgain read back by the control section
-vlg lgn 0 {lg}
+vvrp vrps 0 @vrefp@
+rvrp vrps vrefp 100
+vvrn vrns 0 @vrefn@
+rvrn vrns vrefn 100
+* int1's outputs at rest
+rv1p vcms v1p 100
+rv1n vcms v1n 100
 
-* ---- clocks: dc value = static level for AC (set per phase in .control); pulse for the transient
-vphi1 phi1s 0 dc 0 pulse(0 {vdd} 0 1n 1n 185n 390.625n)
-vphi1b phi1bs 0 dc {vdd} pulse({vdd} 0 0 1n 1n 185n 390.625n)
-vphi2 phi2s 0 dc {vdd} pulse(0 {vdd} 195.3125n 1n 1n 185n 390.625n)
-vphi2b phi2bs 0 dc 0 pulse({vdd} 0 195.3125n 1n 1n 185n 390.625n)
-rphi1 phi1s p1 200
-rphi1b phi1bs p1b 200
-rphi2 phi2s p2 200
-rphi2b phi2bs p2b 200
-* Cx switch gates: lowgain sets the levels of each phase
-vgx1 gx1s 0 dc {gx1p2} pulse({gx1p1} {gx1p2} 195.3125n 1n 1n 185n 390.625n)
-vgx1b gx1bs 0 dc {vdd-gx1p2} pulse({vdd-gx1p1} {vdd-gx1p2} 195.3125n 1n 1n 185n 390.625n)
-vgx2 gx2s 0 dc {gx2p2} pulse({gx2p1} {gx2p2} 195.3125n 1n 1n 185n 390.625n)
-vgx2b gx2bs 0 dc {vdd-gx2p2} pulse({vdd-gx2p1} {vdd-gx2p2} 195.3125n 1n 1n 185n 390.625n)
-vgx3 gx3s 0 dc {gx3p2} pulse({gx3p1} {gx3p2} 195.3125n 1n 1n 185n 390.625n)
-vgx3b gx3bs 0 dc {vdd-gx3p2} pulse({vdd-gx3p1} {vdd-gx3p2} 195.3125n 1n 1n 185n 390.625n)
-rgx1 gx1s gx1 200
-rgx1b gx1bs gx1b 200
-rgx2 gx2s gx2 200
-rgx2b gx2bs gx2b 200
-rgx3 gx3s gx3 200
-rgx3b gx3bs gx3b 200
+* bias cell; the outputs int2 and the window do not take are loaded like consumers
+xbias ib1 ib ibd ibc vdd 0 bias
+xl1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xl4 ibc ibc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* ---- the OTA; its outputs opin/onin are the break point
-xdut xp xn opin onin vcm ib p1 p2 vdd 0 ota
-* loop-breaking fixture (Tian): series voltage and shunt current injection at each output
-vijp lp opin dc 0 ac 0
-vijn ln onin dc 0 ac 0
-iijp 0 opin dc 0 ac 0
-iijn 0 onin dc 0 ac 0
-* CM loop fixture (return ratio of the CMFB sinks xm11/xm12): an AC test current drawn from each
-* sink drain and a bench VCCS that cancels the sinks' own gm*v(cmc) (AC only: it is driven through
-* an ideal buffer and a 1e-4 Hz high-pass; its gain is 0 until the AC run and set to the sinks'
-* operating-point gm). T_cm = -gm*v(cmc)/i_test.
-itcp xdut.sp 0 dc 0 ac 0
-itcn xdut.sn 0 dc 0 ac 0
-ecmb cmb 0 xdut.cmc 0 1
-ccmb cmb cmh 1e-18
-rcmb cmh 0 1e9
-gcnp 0 xdut.sp cmh 0 0
-gcnn 0 xdut.sn cmh 0 0
-* CMFB control hold for AC (bench fixture; value trimmed in .control; 1e15 Ohm = open in the transient)
+* clocks through 200 ohm; dc = the static level of the phase analysed, pulse for the transient
+vp1 p1s 0 dc 0 pulse(0 @vdd@ 0 1n 1n 185n 390.625n)
+vp1d p1ds 0 dc 0 pulse(0 @vdd@ 0 1n 1n 188n 390.625n)
+vp2 p2s 0 dc @vdd@ pulse(0 @vdd@ 195.3125n 1n 1n 185n 390.625n)
+vp2d p2ds 0 dc @vdd@ pulse(0 @vdd@ 195.3125n 1n 1n 188n 390.625n)
+rp1 p1s p1 200
+rp1d p1ds p1d 200
+rp2 p2s p2 200
+rp2d p2ds p2d 200
+* idle pattern: the bit alternates every period
+vbit bits 0 dc @vdd@ pulse(0 @vdd@ 0 1n 1n 388.625n 781.25n)
+vbitb bitbs 0 dc 0 pulse(@vdd@ 0 0 1n 1n 388.625n 781.25n)
+rbit bits bit 200
+rbitb bitbs bitb 200
+* gain control at its levels in (p1, p2)
+vlg lgs 0 dc @lg2@ pulse(@lg1@ @lg2@ 195.3125n 1n 1n 185n 390.625n)
+vrtn rtns 0 dc @rtn2@ pulse(@rtn1@ @rtn2@ 195.3125n 1n 1n 185n 390.625n)
+vrst rsts 0 0
+rlg lgs lg 200
+rrtn rtns rtn 200
+rrst rsts rst 200
+
+* the block under test, its summing nodes and CMFB control brought out with their gate sides
+xdut v1p v1n vrefp vrefn vcm v2p v2n bit bitb lg rtn rst ib p1 p1d p2 p2d vdd 0 sp sn cmc spg sng cmg int2_brk
+
+* output load as in the modulator: the comparator, the window's two triggers, wiring estimate
+xcmp v2p v2n p1 q qb vdd 0 comparator
+xwin v2p v2n vrefp vrefn vcm lg near ibd vdd 0 window
+cwp v2p 0 30f
+cwn v2n 0 30f
+
+* loop breaks (Tian): series voltage from the driving net to the gates, shunt current into it
+vbp spg sp dc 0 ac 0
+vbn sng sn dc 0 ac 0
+ibp 0 sp dc 0 ac 0
+ibn 0 sn dc 0 ac 0
+vbc cmg cmc dc 0 ac 0
+ibc 0 cmc dc 0 ac 0
+
+* dc points: across each cf (1 tohm = open in the transient, 10 mohm in the ac runs)
+rfp sp v2p 1e12
+rfn sn v2n 1e12
+* cmfb control hold; 1e15 = open in the transient, 100 mohm (trimmed source) in the ac runs
 vbl bl 0 0.7
-rbl xdut.cmc bl 1e15
-
-* ---- INT2, side p: X = xp, fed back from the output ln (outn); side n mirrors it
-* Cf2 = 0.6 pF, top plate on X
-xcfp xp ln sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
-xcfn xn lp sky130_fd_pr__cap_mim_m3_1 w=17.32 l=17.32
-* bench fixture: DC path across Cf
-rfp ln xp 1e12
-rfn lp xn 1e12
-* Cs2 = 0.35 pF: X plate to X in p2, to VCM in p1; far plate to VCM (zero input) in both phases
-xsa1p xp asp p2 p2b vdd 0 tg
-xsa2p asp vcm p1 p1b vdd 0 tg
-xcsp asp bsp sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23
-xsb1p bsp vcm p1 p1b vdd 0 tg
-xsb2p bsp vcm p2 p2b vdd 0 tg
-xsa1n xn asn p2 p2b vdd 0 tg
-xsa2n asn vcm p1 p1b vdd 0 tg
-xcsn asn bsn sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23
-xsb1n bsn vcm p1 p1b vdd 0 tg
-xsb2n bsn vcm p2 p2b vdd 0 tg
-* Cd2 = 0.1 pF: same switches; far plate to VCM (a reference in the modulator, both low impedance)
-xda1p xp adp p2 p2b vdd 0 tg
-xda2p adp vcm p1 p1b vdd 0 tg
-xcdp adp bdp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xdb1p bdp vcm p1 p1b vdd 0 tg
-xdb2p bdp vcm p2 p2b vdd 0 tg
-xda1n xn adn p2 p2b vdd 0 tg
-xda2n adn vcm p1 p1b vdd 0 tg
-xcdn adn bdn sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xdb1n bdn vcm p1 p1b vdd 0 tg
-xdb2n bdn vcm p2 p2b vdd 0 tg
-* Cx = 1.2 pF: tx1 X side, tx2 to the output, tx3 to VCM
-xx1p xp exp gx1 gx1b vdd 0 tg
-xcxp exp fxp sky130_fd_pr__cap_mim_m3_1 w=24.49 l=24.49
-xx2p fxp ln gx2 gx2b vdd 0 tg
-xx3p fxp vcm gx3 gx3b vdd 0 tg
-xx1n xn exn gx1 gx1b vdd 0 tg
-xcxn exn fxn sky130_fd_pr__cap_mim_m3_1 w=24.49 l=24.49
-xx2n fxn lp gx2 gx2b vdd 0 tg
-xx3n fxn vcm gx3 gx3b vdd 0 tg
-* output load per side: comparator and two Schmitt-trigger inputs, 60 fF as kit MIM caps (the
-* cells are not drawn yet), and 50 fF of wiring (estimate, ideal capacitor)
-xglp lp 0 sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-xgln ln 0 sky130_fd_pr__cap_mim_m3_1 w=5.48 l=5.48
-cwp lp 0 50f
-cwn ln 0 50f
-
-.save @m.xdut.xm12.msky130_fd_pr__nfet_01v8[gm] v(vsups) v(xp) v(xn) v(opin) v(onin) v(lp) v(ln) v(xdut.cmc) i(vijp) i(vijn) v(lgn)
+rbl cmc bl 1e15
 
 .control
 set noaskquit
-* ---- 1. clocked transient: the settled CMFB control voltage and output common mode
+set wr_singlescale
+set wr_vecnames
 tran 0.5n 15.625u
 let cmcset = -1
 let cmcprev = -1
 let vocset = -1
-meas tran cmcset avg v(xdut.cmc) from=14.84375u to=15.625u
-meas tran cmcprev avg v(xdut.cmc) from=14.0625u to=14.84375u
-let vocv = (v(opin)+v(onin))/2
+meas tran cmcset avg v(cmc) from=14.84375u to=15.625u
+meas tran cmcprev avg v(cmc) from=14.0625u to=14.84375u
+let vocv = (v(v2p)+v(v2n))/2
 meas tran vocset avg vocv from=14.84375u to=15.625u
-let lgv = v(lgn)[0]
-let vddv = v(vsups)[0]
 let dcmc = abs(cmcset - cmcprev)
 if cmcset < 0
   echo "error: the transient did not run to its end"
   quit 1
 end
 if dcmc > 2m
-  echo "error: CMFB control not settled in the transient"
+  echo "error: cmfb control not settled in the transient"
   quit 1
 end
-echo info: settled cmc $&cmcset V, output CM $&vocset V
-set vdd = "$&vddv"
+echo info: settled cmc $&cmcset V, output cm $&vocset V
 set vocs = "$&vocset"
 set cmcs = "$&cmcset"
-set lgs = "$&lgv"
 alter rbl = 1e8
 alter rfp = 1e7
 alter rfn = 1e7
-* ---- 2. the two phases, p2 then p1; each: trim the bleed, 4 AC runs (ac1..ac4), figures
 set ph = 2
 while $ph >= 1
   if $ph = 2
-    alter @vphi1[dc] = 0
-    alter @vphi1b[dc] = $vdd
-    alter @vphi2[dc] = $vdd
-    alter @vphi2b[dc] = 0
+    alter @vp1[dc] = 0
+    alter @vp1d[dc] = 0
+    alter @vp2[dc] = @vdd@
+    alter @vp2d[dc] = @vdd@
+    alter @vlg[dc] = @lg2@
+    alter @vrtn[dc] = @rtn2@
+    set fdv = p2_dv.dat
+    set fdi = p2_di.dat
+    set fcv = p2_cv.dat
+    set fci = p2_ci.dat
   else
-    alter @vphi1[dc] = $vdd
-    alter @vphi1b[dc] = 0
-    alter @vphi2[dc] = 0
-    alter @vphi2b[dc] = $vdd
-    * Cx switches at their p1 levels: Cx in (across Cf2) for lowgain = 1 only
-    set gx1 = 0
-    if $lgs > 0.5
-      if $lgs < 1.5
-        set gx1 = $vdd
-      end
-    end
-    let gb1 = $vdd - $gx1
-    set gb1 = "$&gb1"
-    alter @vgx1[dc] = $gx1
-    alter @vgx1b[dc] = $gb1
-    alter @vgx2[dc] = $gx1
-    alter @vgx2b[dc] = $gb1
-    alter @vgx3[dc] = 0
-    alter @vgx3b[dc] = $vdd
+    alter @vp1[dc] = @vdd@
+    alter @vp1d[dc] = @vdd@
+    alter @vp2[dc] = 0
+    alter @vp2d[dc] = 0
+    alter @vlg[dc] = @lg1@
+    alter @vrtn[dc] = @rtn1@
+    set fdv = p1_dv.dat
+    set fdi = p1_di.dat
+    set fcv = p1_cv.dat
+    set fci = p1_ci.dat
   end
-  * bisection of the bleed source: AC operating point at the transient's output CM
+  * bisection of the hold source: the ac operating point at the transient's output cm
   let blo = $cmcs - 0.6
   let bhi = $cmcs + 0.6
   set blo = "$&blo"
@@ -213,7 +129,7 @@ while $ph >= 1
     set bm = "$&bm"
     alter @vbl[dc] = $bm
     op
-    let voc = (v(opin)+v(onin))/2
+    let voc = (v(v2p)+v(v2n))/2
     if voc > $vocs
       set blo = $bm
     else
@@ -222,95 +138,53 @@ while $ph >= 1
   end
   let vocchk = abs(voc - $vocs)
   if vocchk > 20m
-    echo "error: AC operating point off the settled output CM by" $&vocchk
+    echo "error: ac operating point off the settled output cm by" $&vocchk
     quit 1
   end
+  let voff = v(v2p) - v(v2n)
+  echo info: phase $ph hold $bm V, output cm $&voc V, differential $&voff V
   destroy all
-  let gmcm = @m.xdut.xm12.msky130_fd_pr__nfet_01v8[gm]
-  set gmcm = "$&gmcm"
-  * differential: Tv (ac1) then Ti (ac2)
-  alter @vijp[acmag] = 1
-  alter @vijn[acmag] = 1
-  alter @vijn[acphase] = 180
+  * differential voltage run, then current run
+  alter @vbp[acmag] = 1
+  alter @vbn[acmag] = 1
+  alter @vbn[acphase] = 180
   ac dec 40 1k 3g
-  alter @vijp[acmag] = 0
-  alter @vijn[acmag] = 0
-  alter @iijp[acmag] = 1
-  alter @iijn[acmag] = 1
-  alter @iijn[acphase] = 180
+  let vdr = real(v(sp)-v(sn))
+  let vdi = imag(v(sp)-v(sn))
+  let vlr = real(v(spg)-v(sng))
+  let vli = imag(v(spg)-v(sng))
+  wrdata $fdv vdr vdi vlr vli
+  alter @vbp[acmag] = 0
+  alter @vbn[acmag] = 0
+  alter @ibp[acmag] = 1
+  alter @ibn[acmag] = 1
+  alter @ibn[acphase] = 180
   ac dec 40 1k 3g
-  alter @iijp[acmag] = 0
-  alter @iijn[acmag] = 0
-  * common mode: return ratio of the CMFB sinks (ac3)
-  alter ccmb = 1e-6
-  alter @gcnp[gain] = $gmcm
-  alter @gcnn[gain] = $gmcm
-  alter @itcp[acmag] = 1
-  alter @itcn[acmag] = 1
+  let ilr = real(-(i(vbp)-i(vbn)))
+  let ili = imag(-(i(vbp)-i(vbn)))
+  wrdata $fdi ilr ili
+  alter @ibp[acmag] = 0
+  alter @ibn[acmag] = 0
+  * common-mode voltage run, then current run
+  alter @vbc[acmag] = 1
   ac dec 40 1k 3g
-  alter @itcp[acmag] = 0
-  alter @itcn[acmag] = 0
-  alter @gcnp[gain] = 0
-  alter @gcnn[gain] = 0
-  alter ccmb = 1e-18
-  * Tian: Tv = -v(pins)/v(loads); Ti = (2 - il)/il, il = current into the loads (2 A injected)
-  let tvd = -(ac1.opin-ac1.onin)/(ac1.lp-ac1.ln)
-  let ild = -(ac2.vijp#branch-ac2.vijn#branch)
-  let tid = (2 - ild)/ild
-  let td = (tvd*tid - 1)/(tvd + tid + 2)
-  let tc = -$gmcm*ac3.xdut.cmc
-  let tddb = db(td)
-  let tdph = 180/pi*cph(td)
-  let tcdb = db(tc)
-  let tcph = 180/pi*cph(tc)
-  let fud = -1
-  let fuc = -1
-  let phd = 0
-  let phc = 0
-  meas ac fud when tddb=0 fall=1
-  meas ac phd find tdph at=fud
-  meas ac fuc when tcdb=0 fall=1
-  meas ac phc find tcph at=fuc
-  if fud < 0
-    echo "error: differential loop gain has no unity crossing in 1 kHz - 3 GHz, phase" $ph
-    quit 1
-  end
-  if fuc < 0
-    echo "error: common-mode loop gain has no unity crossing in 1 kHz - 3 GHz, phase" $ph
-    quit 1
-  end
-  let fudm = fud/1e6
-  let fucm = fuc/1e6
-  let pmd = 180 + phd
-  let pmc = 180 + phc
-  if $ph = 2
-    set fud2 = "$&fudm"
-    set pmd2 = "$&pmd"
-    set fuc2 = "$&fucm"
-    set pmc2 = "$&pmc"
-  else
-    set fud1 = "$&fudm"
-    set pmd1 = "$&pmd"
-    set fuc1 = "$&fucm"
-    set pmc1 = "$&pmc"
-  end
+  let vdr = real(v(cmc))
+  let vdi = imag(v(cmc))
+  let vlr = real(v(cmg))
+  let vli = imag(v(cmg))
+  wrdata $fcv vdr vdi vlr vli
+  alter @vbc[acmag] = 0
+  alter @ibc[acmag] = 1
+  ac dec 40 1k 3g
+  let ilr = real(-i(vbc))
+  let ili = imag(-i(vbc))
+  wrdata $fci ilr ili
+  alter @ibc[acmag] = 0
+  destroy all
   let phn = $ph - 1
   set ph = "$&phn"
 end
-* ---- 3. figures
-let ugbw_mhz = $fud2
-let ugbw_p1_mhz = $fud1
-let pm_p2_deg = $pmd2
-let pm_p1_deg = $pmd1
-let pm_deg = pm_p2_deg
-if pm_p1_deg < pm_p2_deg
-  let pm_deg = pm_p1_deg
-end
-let cm_pm_deg = $pmc2
-if $pmc1 < $pmc2
-  let cm_pm_deg = $pmc1
-end
-print ugbw_mhz pm_deg cm_pm_deg pm_p2_deg pm_p1_deg ugbw_p1_mhz
-echo info: CM loop crossings p2 $fuc2 MHz p1 $fuc1 MHz, CM margins p2 $pmc2 deg p1 $pmc1 deg
+echo info: done
+quit 0
 .endc
 .end

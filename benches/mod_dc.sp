@@ -1,6 +1,5 @@
 mod_dc: the whole modulator on transistors at a DC input, from a supply ramp
 .include $ROOT/cells/int1.spice
-.include $ROOT/cells/int2.spice
 .include $ROOT/cells/window.spice
 .include $ROOT/cells/estam.spice
 

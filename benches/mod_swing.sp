@@ -4,7 +4,6 @@ mod_swing: peak second-integrator swing at full scale, with adaptation and witho
 * estam/mod_swing.py compares the peaks of v2 over the settled window (cycles 100 to 228), and
 * counts the cycles whose bits differ between the two (the adaptation is meant to change no bit).
 .include $ROOT/cells/int1.spice
-.include $ROOT/cells/int2.spice
 .include $ROOT/cells/window.spice
 .include $ROOT/cells/estam.spice
 

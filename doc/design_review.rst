@@ -1,24 +1,155 @@
-# Review table
+Design review
+=============
 
-One line for each finding of the plan's design review (R0-R10) and of the second review of the
-plan (cases 1-3), with the run or test here that answers it and what that run showed. "Schematic"
-means the kit's transistors, MIM capacitors and poly resistors with estimated wire loads; nothing
-is drawn yet. Runs named `signoff sim ...` were single runs at one corner made while designing;
-runs named "CI" are from the whole `signoff run` recorded in the README.
+Each finding of the plan's review (R0-R10), of the second review of the plan (cases 1-3) and of
+the review of the first transistor modulator (R11-R20), with its severity, the fix or the reason
+for none, and the test or run here that covers it. "Schematic" is the kit's transistors, MIM
+capacitors and poly resistors with estimated wire loads; "extracted" is the drawn second
+integrator's netlist from Magic with its capacitance. "CI" is the whole ``signoff run`` whose
+table stands in the README; other runs name their command. Severity: high (a binding row fails or
+cannot be judged), medium (a budget or a margin is missed, or a row could pass wrongly), low
+(cost or clarity).
 
-| id | finding | answered by | what it showed |
-|---|---|---|---|
-| R0 | Releasing Cx by discarding its charge throws away two thirds of the state | `cells/int2.spice` returns Cx's charge for one p2 (`rtn`), with `rtn` rising before `lg` falls (`cells/gainctl.spice`); `benches/gainctl_tb.sp` measures the lead; `benches/mod_swing.sp` counts the cycles whose bits differ between an adaptive and a fixed-gain modulator at the same input (`bits_differ`) | gainctl_tb at every corner: 0 errors, rtn leads lg by 0.85-2.14 ns. In the mod_dc run at tt (plot `docs/img/mod_dc_tt_fsr0_pos.png`) each release shows v2 stepping from about 0.1 V to about 3 x 0.1 V plus one increment. At full scale both loops overload, so the bits differ there as expected; `bits_differ` at an input that clips neither is not run yet |
-| R1 | The detector engages at half scale | INT2 scaled to v2 = x2/3 (Cf2 = 6 Cd2, Cx = 2 Cf2, Cs2 = 3.5 Cd2); rows half_scale_quiet and the project's half_scale_offset | CI run of 2026-12-23: 0 engages at +-0.5 FS in all 12 runs at tt, ss_hot, ss_cold (highest v2 peak 325 mV); ff_cold not measured (run time, pending) |
-| R2 | The engage acts one step late, so v2 overshoots VH by a full-gain step | VH = 0.42 V with the 50 dB edge measured in the same deck; row swing_low_supply | mod_dc at tt, fsr 0, +0.9 FS: v2 peak 533 mV (VH plus one step, as planned), 50 dB edges +-917 mV, margin 385 mV; CI run: worst margin 139 mV (ss_hot), ff_cold not measured |
-| R3 | Start-up is counted as operation, and nothing resets | pin `rst` (integrators shorted, Cx out and empty, gain latch cleared); every modulator run starts from a supply ramp with rst held 10 us after it; engage counts, peaks and the decoded value use cycles 300-428 after rst falls (`estam/mod_dc.py`, tested in `tests/test_measure.py`) | every mod_dc and mod_swing run |
-| R4 | One reference pair per Schmitt trigger cannot give VH and VL | `cells/window.spice`: one 50-unit poly ladder on VREFP..VREFN with taps switched by `lg`; the triggers' own hysteresis is 18-34 mV; `benches/det_mc.sp` | det_mc (no mismatch) engage/release 426/93 mV at tt, 434/84 mV ss_hot, 418/100 mV ss_cold, 419/101 mV ff_cold; 3 VL < VH at each |
-| R5 | Standard-threshold switches do not conduct mid-range at ss_cold | `cells/tg.spice`: lvt transmission gates, nfet 2/0.15, pfet 6/0.35 | `int1_ac` sweeps a tg over 0.3-1.3 V and prints ron_max_kohm at every corner: 5.56 kohm at ss_cold (`signoff sim signoff/estam.toml int1_ac --corner ss_cold --at fsr=0`), within the 10 kohm budget |
-| R6 | The 50 dB swing edge was budgeted only at -40 C | the edge is measured in the same deck as the swing, at every corner (mod_dc's edge probe; det_mc's DC edge under mismatch) | edge probe without mismatch: +-0.914 V tt, +-0.594 V ss_hot, +-0.906 V ss_cold. ss_hot misses the +-0.6 V budget by 6 mV; the rows hold their own limits (README) |
-| R7 | The charge-return phase loads INT2 hardest and was in no stability case | `benches/int2_ac.sp` at lowgain = 0, 1, 2 (2 = Cx from X to VCM) | lowgain 2: 31.3 MHz / 70.8 deg at tt, 31.8 / 70.7 ss_hot, 89.4 / 70.9 ss_cold, 39.0 / 71.2 ff_cold: above the 30 MHz budget at every corner |
-| R8 | x1 from a zero start sits at the 0.6 V edge | Cf1 = 7 Cu (`cells/int1.spice`) | mod_dc at tt: v1 peak 488 mV (fsr 0) and 433 mV (fsr 1) in the settled window, edges +-917 mV |
-| R9 | The rows multiply into more transistor transients than 30 minutes holds | fixed run length (ramp + rst + 440 cycles), one thread a run, only the needed nodes saved, trapezoidal integration with KLU and looser current tolerance (checked to give the same bits as the defaults), the project's extra half-scale row at the slow corners only | one mod_dc run 5.3 min on one core at tt (over the 4-minute budget), over 20 min at ff_cold (those rows pending); the whole CI 3745 s on 8 cores |
-| R10 | Noise budget of 1.5 nV^2 leaves no SNDR margin | Cs1 = 2 Cu = 0.5 pF; OTA1 input pair 50/2 um (100 um^2 a device) | the .noise estimate belongs to the model, not built yet (pending) |
-| 1 | Decimator word wraps to negative full scale on positive overload | not built yet: the rule (at least 23 bits inside, saturate at 2^21 - 1, a run of at least 382 ones in the bench) stands in the decimator's entry of `signoff/pending` | - |
-| 2 | Half-scale row can pass while the detector engages, or stays engaged | the project's row half_scale_offset: inputs of +-0.505 FS at 1.62 V at the slow corners (+-0.495 FS is not run, to keep CI within its time), counting every cycle with the gain state high since rst fell (`mod_dc.gs_cycles`) | CI run of 2026-12-23: 0 cycles in all 8 runs |
-| 3 | OTA2's phase margin is not measured in the hold phase, where it is lowest | `benches/int2_ac.sp` (and `int1_ac.sp`) report pm_deg as the lower of the integration (p2) and hold (p1) phases | the hold phase is the lower in every run: int2 at tt 70.8 / 65.7 / 70.8 deg (lowgain 0 / 1 / 2) against 84.9 / 79.6 / 96.7 in p2; it meets 60 deg at every corner |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R0
+     - Releasing Cx by discarding its charge throws away two thirds of the state (-1 dBFS:
+       75.7 -> 69.4 dB)
+     - high
+     - Cx returns its charge to Cf2 for one p2 (``rtn``), ``rtn`` rising before ``lg`` falls
+       (``cells/int2.spice``, ``cells/gainctl.spice``)
+     - ``benches/gainctl_tb.sp`` (rtn leads lg at every corner); the waveforms in the README
+       (each release steps v2 up threefold); ``mod_swing.bits_differ``
+   * - R1
+     - The detector engages at half scale
+     - high
+     - v2 = x2/3 (Cf2 = 6 Cd2, Cx = 2 Cf2); VH = 0.42 V
+     - rows half_scale_quiet (every cycle from rst falling) and the project's half_scale_offset,
+       CI
+   * - R2
+     - The engage acts one step late, so v2 overshoots VH by a full-gain step
+     - high
+     - VH plus one step kept under the 50 dB edge less 50 mV
+     - row swing_low_supply, CI
+   * - R3
+     - Start-up counted as operation; nothing resets
+     - high
+     - pin ``rst``; every modulator run starts from a supply ramp with rst held 10 us
+     - every mod_dc and mod_swing run
+   * - R4
+     - One reference pair per Schmitt trigger cannot give both VH and VL
+     - high
+     - a poly ladder with taps switched by ``lg`` (``cells/window.spice``)
+     - rows detector_margin and detector_hysteresis, CI
+   * - R5
+     - Standard-threshold switches do not conduct mid-range at ss_cold
+     - high
+     - lvt transmission gates (``cells/tg.spice``)
+     - ``int1_ac.ron_max_kohm`` at every corner (5.6 kohm at ss_cold against 10)
+   * - R6
+     - The 50 dB edge was budgeted only at -40 C
+     - medium
+     - the edge measured in the same deck as the swing, at every corner
+     - mod_dc's edge sweep; det_mc's edge under mismatch
+   * - R7
+     - The charge-return phase was in no stability case
+     - high
+     - rows ota2_*, cm2_pm at lowgain 0, 1, 2
+     - ``int2_ac`` in CI, on the extracted block in ``signoff/int2.toml``
+   * - R8
+     - x1 from a zero start sits at the 0.6 V edge
+     - medium
+     - Cf1 = 7 Cu
+     - row swing_low_supply (v1 and v2), CI
+   * - R9
+     - Too many modulator transients for 30 minutes
+     - medium
+     - fixed run length, one thread a run, only needed nodes saved; see R13-R15
+     - run times in the README
+   * - R10
+     - A 1.5 nV^2 noise budget leaves no SNDR margin
+     - high
+     - Cs1 = 0.5 pF, input pair 100 um^2 a device; budget 1.0 nV^2
+     - not covered yet: the .noise estimate belongs to the model (``signoff/pending``)
+   * - 1
+     - The decimator word wraps to negative full scale on a positive overload
+     - high
+     - not built yet: rule in the decimator's entry of ``signoff/pending``
+     - none yet
+   * - 2
+     - The half-scale row can pass while the detector engages, or stays engaged
+     - medium
+     - the project's row half_scale_offset (+-0.505 FS, 1.62 V, slow corners, every cycle with gs
+       high since rst fell)
+     - CI
+   * - 3
+     - OTA2's phase margin not measured in the hold phase
+     - medium
+     - ``pm_deg`` is the lower of the integration and hold phases
+     - ``int2_ac``, ``int1_ac``
+   * - R11
+     - The comparator misdecides in the running modulator (tt: 1.6-7 % of settled cycles, abs(v2)
+       up to 35 mV)
+     - high
+     - see the failure notes (comparator); ``mod_dc.decision_errors`` counts every cycle from rst
+       falling whose bit is not sign(v2 - Vos) while abs(v2 - Vos) >= 5 mV
+     - ``mod_dc.decision_errors`` in every modulator run, ``tests/test_measure.py``
+   * - R12
+     - Excursions far beyond the ideal loop's (tt, +0.88 FS, +-1.0 V: x2 up to 6.0)
+     - high
+     - see the failure notes (comparator) and the R12 sweep there
+     - the R12 sweep at ss_hot, 1.62 V, 0.85-0.92 FS (failure notes)
+   * - R13
+     - ff_cold runs converge badly (20 Newton iterations a point); a time-out decides whether rows
+       are measured
+     - high
+     - cause found: the kit's nfet_01v8 at L = 0.15 um in the ff corner at -40 C; the logic's
+       nfets moved to L = 0.18 um (iterations at ff_cold halved); the time-out is 30 minutes, a
+       safety net
+     - run statistics in the README; every ff_cold row measured in CI
+   * - R14
+     - The settled window wastes 200 cycles
+     - low
+     - window at cycles 100-228, runs end at cycle 240
+     - ``estam/mod_dc.py``, ``tests/test_measure.py``
+   * - R15
+     - The 50 dB edge probe costs time points in every run
+     - low
+     - the probe is dead in the transient (its sources' transient value is 0) and swept in DC
+       after it, in the same deck at the same corner (edges within 2 mV of a 10 mV-step sweep)
+     - every mod_dc run (``edge_neg_mv``, ``edge_pos_mv``)
+   * - R16
+     - The detector margin holds only for 30 samples
+     - high
+     - OTA resized: 50 dB edge +-693 mV at ss_hot (was +-612), edge sigma halved
+     - row detector_margin (30 samples, CI); ``make det300`` (300 samples, results in the README)
+   * - R17
+     - A window from cycle 100 misses the start-up peaks
+     - high
+     - swing peaks and engage counts over every cycle from rst falling; OTA edge at least
+       +-0.65 V at ss 1.62 V (+-693 mV at 105 C, +-1034 mV at -40 C)
+     - rows swing_low_supply and half_scale_quiet, CI
+   * - R18
+     - The comparator rule counted the allowed offset as wrong decisions
+     - medium
+     - the count is taken against the comparator's own threshold (``vos``); mod_dc runs without
+       mismatch, so Vos = 0 there
+     - ``tests/test_measure.py::test_decision_errors_known_counts``
+   * - R19
+     - The extracted loop break needs inner net names
+     - high
+     - sp, sn and the CMFB control net labelled on metal in the top cell; the stability bench
+       stops with a clear error when one is missing
+     - ``int2_ac`` on the extracted block, ``tests/test_int2_ac.py``
+   * - R20
+     - Range switching was said to settle in 100 cycles
+     - low
+     - three to four words are discarded after a range change
+     - not covered yet: the datasheet and the decimator come with the next milestone

@@ -310,6 +310,8 @@ def run():
                               timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran over {minutes} minutes")
+    except OSError as e:
+        raise BenchError(f"cannot run ngspice: {e}")
     log = done.stdout + done.stderr
     (run_dir / "int2_ac.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if NGSPICE_ERROR.search(line)]
