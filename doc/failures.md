@@ -141,3 +141,12 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   against VH sigma 4-5 mV: the cascode current is the difference of 158 uA of sources and a
   100 uA tail, so a few per cent in the 4 um^2 vbp path became about 7 % of it. Fix: a four-unit
   vbp path and larger bias diodes: edge sigma 26 -> 12 mV (10 samples, ss_hot).
+
+## Stability bench of the drawn integrator (estam/int2_ac.py, benches/int2_ac.sp)
+
+- **The loop had no port to break**: the old deck broke it at the OTA's outputs, which the flat
+  extraction of int2 does not have. Fix: the gates of the devices on sp, sn and the CMFB control
+  net move onto break nodes in a copy of the netlist (Tian, differential and common mode); the
+  bench stops with an error when a net is missing or drives no gate (R19).
+- **A template comment tripped its own check**: the comment spelled out the placeholder form, so
+  the unfilled-field check stopped every run. The comment was reworded; the check stays.
