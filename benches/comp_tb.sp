@@ -1,10 +1,6 @@
 comp_tb: StrongARM comparator, decision delay at 1 mV and decisions at +-1 mV and +-100 mV
-* clk: a p1-like pulse at 2.56 MHz (high 185 ns), 1 ns edges, through 200 ohm.
-* Inputs: vcm +- vd/2 through 1 kohm each; vd changes 100 ns before each rising clk edge (in
-* reset). Cycle 0 presets q = 0 (-100 mV); cycles 1-16 hold four each of +1, -1, +100 and -100 mV
-* in mixed order, so that every decision follows both signs.
-* Load: q/qb drive the real phases cell's decision buffers (its clock inputs held low), whose
-* bit/bitb carry their estimated 0.1 pF wiring and gate loads (ideal capacitors, estimates).
+* fixtures: clk through 200 ohm, inputs through 1 kohm, vd set 100 ns before each edge;
+* cycle 0 presets q = 0, then +-1 and +-100 mV four times each in mixed order
 vs s 0 {vdd}
 rs s vdd 1
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 185n 390.625n)
@@ -27,11 +23,12 @@ vdn inns cm pwl( 0 50m
 rinp inps inp 1k
 rinn inns inn 1k
 xdut inp inn clk q qb vdd 0 comparator
+* load: the phases cell's bit buffers (clocks held low), wiring estimates
 xload 0 0 q qb p1 p1d p2 p2d bit bitb vdd 0 phases
 cbit bit 0 0.1p
 cbitb bitb 0 0.1p
-* tolerances: the default reltol (1e-3, 1.8 mV on a 1.8 V node) is coarser than the 1 mV input;
-* with it the 1 mV decisions followed the integration error, not the input
+* tight tolerances: with reltol 1e-3, or with trtol 20, the decisions follow the integration
+* error (steps longer than the regeneration, tens of ps), not the input
 .option reltol=1e-5 vntol=1e-8 method=gear
 .tran 20p 6650n 0 0.5n
 .save v(q) v(qb) v(clk) v(vdd) v(inps) v(inns)

@@ -1,94 +1,83 @@
-* phases: the modulator's clock phases from the bench's non-overlapping phi1/phi2.
-* Ports: phi1 phi2 (in), q qb (comparator's latched decision, in), p1 p1d p2 p2d (out), bit bitb
-* (out), vdd vss.
-* p1/p2 (early) drive the summing-node switches, the comparator's clock and the CMFB switches;
-* p1d/p2d (delayed) rise with p1/p2 and fall 2.4 ns after them at tt, 1.6-3.6 ns over the
-* corners (input and reference switches, bottom-plate sampling). Each phase is gated by the
-* other's delayed phase (p1 = phi1 and not p2d, p2 = phi2 and not p1d), so no phase can rise
-* before the other's last one has fallen, whatever the input gaps or the corner. The delayed
-* fall: p1d = a1 or a1 delayed (RC delay).
-* Loads (estimates): about 0.3-0.4 pF on each phase, 0.1 pF on bit/bitb.
+* phases: early p1/p2, late-falling p1d/p2d, bit buffers; nfet l 0.18 (0.15 bin: 20 newton iterations a point at ff -40 c)
+* each phase is gated by the other's late phase, so none rises before the other has fallen
 .subckt phases phi1 phi2 q qb p1 p1d p2 p2d bit bitb vdd vss
-* --- phase 1
+* phase 1
 * input inverter: a small load on the 200 ohm clock line
-xi1n f1b phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xi1n f1b phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xi1p f1b phi1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * gate: a1 = phi1 and not p2d (NOR of their complements); series PMOS 2 um for a balanced edge
-xg1na a1 f1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xg1nb a1 p2d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xg1na a1 f1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xg1nb a1 p2d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xg1pa g1m f1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xg1pb a1 p2d g1m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * early phase: four inverters tapering about x3 to the final 8/16 for the 0.35 pF load
-xc11n c1a a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xc11n c1a a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xc11p c1a a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xc12n c1b c1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xc12n c1b c1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xc12p c1b c1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xc13n c1c c1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xc13n c1c c1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xc13p c1c c1b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xc14n p1 c1c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xc14n p1 c1c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xc14p p1 c1c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* fall delay: an RC (kit poly resistor 0.69/50, about 24 kohm, into an 8x8 um MIM cap, about
-* 120 fF) between two inverters, 2.4 ns at tt. Its corner spread (R +-14 %, C +-11 %, R's
-* temperature coefficient) is 1.6-3.6 ns, against 1.3-3.2 ns (from 2.0 at tt) for a chain of
-* long-channel inverters. The driver (1/2) is about 10x stronger than R; the receiver's 1/1 sizing
-* (threshold a little under half supply) gave the least spread of the sizings tried
-xd11n d1y a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* fall delay: 24 kohm poly into 120 fF mim, 2.4 ns at tt, 1.6-3.6 ns over the corners
+* (an inverter chain spread more); receiver 1/1 gave the least spread
+xd11n d1y a1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xd11p d1y a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xr1 d1y d1z vss sky130_fd_pr__res_high_po w=0.69 l=50
 xc1 d1z vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xd12n a1dly d1z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xd12n a1dly d1z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xd12p a1dly d1z vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * delayed phase: NOR(a1, a1dly) replaces the early chain's first inverter; same taper after it,
 * so the rising edges of p1 and p1d match
-xe10na e1a a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xe10nb e1a a1dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xe10na e1a a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xe10nb e1a a1dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xe10pa e1m a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xe10pb e1a a1dly e1m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xe12n e1b e1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xe12n e1b e1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xe12p e1b e1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xe13n e1c e1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xe13n e1c e1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xe13p e1c e1b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xe14n p1d e1c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xe14n p1d e1c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xe14p p1d e1c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* --- phase 2, the same
-xi2n f2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* phase 2, the same
+xi2n f2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xi2p f2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xg2na a2 f2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xg2nb a2 p1d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xg2na a2 f2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xg2nb a2 p1d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xg2pa g2m f2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xg2pb a2 p1d g2m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xc21n c2a a2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xc21n c2a a2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xc21p c2a a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xc22n c2b c2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xc22n c2b c2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xc22p c2b c2a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xc23n c2c c2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xc23n c2c c2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xc23p c2c c2b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xc24n p2 c2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xc24n p2 c2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xc24p p2 c2c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xd21n d2y a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xd21n d2y a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xd21p d2y a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xr2 d2y d2z vss sky130_fd_pr__res_high_po w=0.69 l=50
 xc2 d2z vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xd22n a2dly d2z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xd22n a2dly d2z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xd22p a2dly d2z vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xe20na e2a a2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xe20nb e2a a2dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xe20na e2a a2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xe20nb e2a a2dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xe20pa e2m a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xe20pb e2a a2dly e2m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xe22n e2b e2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xe22n e2b e2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xe22p e2b e2a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xe23n e2c e2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+xe23n e2c e2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xe23p e2c e2b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xe24n p2d e2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xe24n p2d e2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xe24p p2d e2c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* --- decision buffers: two inverters, the second 2/4 for the 0.1 pF load; the first (0.5/1) is
+* decision buffers: two inverters, the second 2/4 for the 0.1 pF load; the first (0.5/1) is
 * the comparator's SR latch's only load
-xbq1n qn q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xbq1n qn q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xbq1p qn q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbq2n bit qn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbq2n bit qn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbq2p bit qn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xbb1n qbn qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xbb1n qbn qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xbb1p qbn qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbb2n bitb qbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbb2n bitb qbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbb2p bitb qbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends phases

@@ -26,8 +26,13 @@ def rect(layer, x0, y0, x1, y1):
     top.shapes(index[layer]).insert(db.Box(g(min(x0, x1)), g(min(y0, y1)), g(max(x0, x1)), g(max(y0, y1))))
 
 
+def s5(v):
+    return g(v) / 1000
+
+
 def sq(layer, x, y, s):
-    rect(layer, x - s / 2, y - s / 2, x + s / 2, y + s / 2)
+    cx, cy, h = g(x), g(y), g(s / 2)   # the centre on the grid keeps a cut its size
+    top.shapes(index[layer]).insert(db.Box(cx - h, cy - h, cx + h, cy + h))
 
 
 def label(layer, text, x, y):
@@ -59,7 +64,7 @@ def column(n_len, pitch, size, margin):
     return [n_len / 2 - span / 2 + i * pitch for i in range(n)]
 
 
-# ---------------- devices ----------------
+# devices
 
 NMOS = {"nfet": (False, False), "nfet_lvt": (False, True), "pfet": (True, False), "pfet_lvt": (True, True)}
 
@@ -91,9 +96,9 @@ class Mos:
         rect("diff", x0, yd0, x0 + self.width, yd1)
         rect("psdm" if pmos else "nsdm", x0 - 0.125, yd0 - 0.125, x0 + self.width + 0.125, yd1 + 0.125)
         pins = []
-        cuts = column(w, 0.36, 0.17, 0.08)
+        cuts = [s5(yd0 + c) - yd0 for c in column(w, 0.36, 0.17, 0.08)]
         for i, net in enumerate(self.strips):
-            x = x0 + self.strip_x(i)
+            x = s5(x0 + self.strip_x(i))
             for c in cuts:
                 sq("licon", x, yd0 + c, 0.17)
                 sq("mcon", x, yd0 + c, 0.17)
@@ -107,7 +112,7 @@ class Mos:
         # gates: poly fingers to a bar (or a pad each) beyond the diffusion
         yb = (yd1 + 0.2) if not up else (yd0 - 0.2)   # near edge of the poly bar
         far = yb + s * 0.37
-        ymid = yb + s * 0.185
+        ymid = s5(yb + s * 0.185)
         for i in range(len(self.gates)):
             gx = x0 + self.gate_x(i)
             rect("poly", gx - l / 2, yd0 - 0.13 if not up else yd1 + 0.13, gx + l / 2, ymid)
@@ -121,7 +126,7 @@ class Mos:
             a, b = xs[0] - l / 2, xs[-1] + l / 2
             if b - a < 0.33:
                 a, b = (a + b) / 2 - 0.165, (a + b) / 2 + 0.165
-            pads = xs if len(xs) > 1 else [(a + b) / 2]
+            pads = [s5(p) for p in (xs if len(xs) > 1 else [(a + b) / 2])]
             a, b = min(a, pads[0] - 0.165), max(b, pads[-1] + 0.165)
             rect("poly", a, yb, b, far)
             for x in pads:
@@ -150,8 +155,8 @@ class Tap:
         yd0, yd1 = (ysd - self.w, ysd) if up else (ysd, ysd + self.w)
         rect("tap", x0, yd0, x0 + self.width, yd1)
         rect("nsdm" if self.well else "psdm", x0 - 0.125, yd0 - 0.125, x0 + self.width + 0.125, yd1 + 0.125)
-        x = x0 + self.width / 2
-        cuts = column(self.w, 0.36, 0.17, 0.12)
+        x = s5(x0 + self.width / 2)
+        cuts = [s5(yd0 + c) - yd0 for c in column(self.w, 0.36, 0.17, 0.12)]
         for c in cuts:
             sq("licon", x, yd0 + c, 0.17)
             sq("mcon", x, yd0 + c, 0.17)
@@ -177,7 +182,7 @@ def pins_of(dev, x0):
     return out
 
 
-# ---------------- rows, zones and risers ----------------
+# rows, zones and risers
 
 class Pin:
     def __init__(self, x, net, layer="m1"):
@@ -478,7 +483,7 @@ def alt(a, b, nf):
     return [a if i % 2 == 0 else b for i in range(nf + 1)]
 
 
-# ---------------- capacitor array ----------------
+# capacitor array
 
 UNIT = 4.85                       # Ch = 0.05 pF
 PX, PY = 6.5, 12.35               # plates 1.37 um apart (capm.2b), channels of 7.5 um
@@ -585,19 +590,25 @@ def draw_array(ya0):
     return spans, nets
 
 
-# ---------------- switch row ----------------
+# switch row
+
+def gaps(ln, lp):
+    """poly-to-contact gaps that align the n and p strips of a column"""
+    return 0.06 + max(lp - ln, 0) / 2, 0.06 + max(ln - lp, 0) / 2
+
 
 def tg(name, a, b, en, enb, lvt=True, wn=2, ln=0.15, wp=6, lp=0.35):
     """transmission gate as a column: its n device under its p device, strips aligned"""
-    gp = 0.06
-    gn = gp + (lp - ln) / 2
+    gn, gp = gaps(ln, lp)
     n = Mos(name + "n", "nfet_lvt" if lvt else "nfet", wn, ln, [a, b], [en], gap=gn)
     p = Mos(name + "p", "pfet_lvt" if lvt else "pfet", wp, lp, [a, b], [enb], gap=gp)
     return n, p
 
 
-def inv(name, a, y, wn=2, wp=4, l=0.15):
-    return Mos(name + "n", "nfet", wn, l, [y, "vss"], [a]), Mos(name + "p", "pfet", wp, l, [y, "vdd"], [a])
+def inv(name, a, y, wn=2, wp=4, ln=0.15, lp=0.15):
+    gn, gp = gaps(ln, lp)
+    return (Mos(name + "n", "nfet", wn, ln, [y, "vss"], [a], gap=gn),
+            Mos(name + "p", "pfet", wp, lp, [y, "vdd"], [a], gap=gp))
 
 
 def taps(wn, wp):
@@ -650,34 +661,34 @@ def switch_stack():
             _, a, b, en, enb = sw
             nn, pp = tg(f"xs{num}", NEG.get(b, b), NEG.get(a, a), en, enb)
         neg.append((2 * AXIS - x0 - nn.width, nn, pp))
-    invs = [taps(2, 4)] + [inv(*i) for i in INVERTERS] + [taps(2, 4)]
+    invs = [taps(2, 4)] + [inv(*i, ln=0.18) for i in INVERTERS] + [taps(2, 4)]
     w = sum(c[0].width for c in invs) + 0.6 * (len(invs) - 1)
     icols, _ = columns(invs, AXIS - w / 2)
     pair = Pair("sw", cols + icols + neg, gn, low, mid, high, gp)
     return [Gap(1.4), gn, pair.n, low, mid, high, pair.p, gp, Gap(1.4)]
 
 
-# ---------------- OTA ----------------
-# device sizes of cells/ota.spice: (kind, w, l); a resize is a change here
+# OTA
+# device sizes of cells/ota.spice: (kind, w, l); a resize is a change here; mb1 and mb2 per unit of four
 OTA = {
-    "mb0": ("nfet", 4, 1), "mb1": ("nfet", 4, 1), "mb2": ("pfet", 7, 1), "mb3": ("pfet", 7, 1),
-    "mb4": ("nfet", 4, 1), "mb5": ("pfet", 7, 1), "mb6": ("nfet_lvt", 1.7, 0.5), "mb7": ("nfet", 1, 1),
-    "mb8": ("nfet", 4, 1), "mb9": ("pfet_lvt", 3, 2),
+    "mb0": ("nfet", 4, 1), "mb1": ("nfet", 4, 1), "mb2": ("pfet", 11.29, 1), "mb3": ("pfet", 11.29, 1),
+    "mb4": ("nfet", 4, 1), "mb5": ("pfet", 11.29, 1), "mb6": ("nfet_lvt", 3.4, 1), "mb7": ("nfet", 1.5, 2),
+    "mb8": ("nfet", 4, 1), "mb9": ("pfet_lvt", 8, 4),
     "m0": ("nfet", 40, 1), "m1": ("nfet_lvt", 50, 2), "m2": ("nfet_lvt", 50, 2),
-    "m3": ("pfet", 62, 1), "m4": ("pfet", 62, 1), "m5": ("pfet_lvt", 20, 0.5), "m6": ("pfet_lvt", 20, 0.5),
-    "m7": ("nfet_lvt", 5, 0.5), "m8": ("nfet_lvt", 5, 0.5),
+    "m3": ("pfet", 100, 1), "m4": ("pfet", 100, 1), "m5": ("pfet_lvt", 26, 0.65), "m6": ("pfet_lvt", 26, 0.65),
+    "m7": ("nfet_lvt", 8, 0.5), "m8": ("nfet_lvt", 8, 0.5),
     "m9": ("nfet", 6, 1), "m10": ("nfet", 6, 1), "m11": ("nfet", 6, 1), "m12": ("nfet", 6, 1),
-    "swn": ("nfet", 0.5, 0.15), "swp": ("pfet", 1, 0.15),
-    "dummy": ("nfet_lvt", 6.25, 2),   # the input pair's end dummies, one finger of m1 (in cells/int2.spice)
+    "swn": ("nfet", 0.5, 0.18), "swp": ("pfet", 1, 0.15),
+    "dummy": ("nfet_lvt", 12.5, 2),   # the input pair's end dummies, one drawn finger of m1 (in cells/int2.spice)
     "cc": 7, "cr": 5,
 }
 WMAX = 7
 
 
-def dev(name, strips_of, gate, copies=1, even=True):
+def dev(name, strips_of, gate, copies=1, even=True, wmax=WMAX):
     """a device of the table as copies of equal fingers; strips_of(nf) gives the strip nets"""
     kind, w, l = OTA[name]
-    nf, wf = fingers(w / copies, WMAX, even)
+    nf, wf = fingers(w / copies, wmax, even)
     return [Mos(name, kind, wf, l, strips_of(nf), [gate] * nf) for _ in range(copies)]
 
 
@@ -685,8 +696,9 @@ def ota_stack():
     z = {k: Zone("ota_" + k) for k in ["g1", "s1", "s2", "g2", "g3", "s3", "s4", "g4", "g5", "low", "mid", "high", "g6", "mim"]}
     o = "ota."
     # input pair: common centroid ABBA with dummies, inp = sn drives m1
-    m1 = dev("m1", lambda nf: alt(o + "fn", o + "tail", nf), "sn", 2)
-    m2 = dev("m2", lambda nf: alt(o + "fp", o + "tail", nf), "sp", 2)
+    # each copy half of an nf=2 device: drain inside, shared by its two fingers
+    m1 = dev("m1", lambda nf: alt(o + "tail", o + "fn", nf), "sn", 2, wmax=12.5)
+    m2 = dev("m2", lambda nf: alt(o + "tail", o + "fp", nf), "sp", 2, wmax=12.5)
     dm = [Mos("dummy", *OTA["dummy"], ["vss", "vss"], ["vss"]) for _ in range(2)]
     pt = lambda w: Tap("pt", False, w, "vss")
     nt = lambda w: Tap("nt", True, w, "vdd")
@@ -694,9 +706,9 @@ def ota_stack():
     # tail and bias mirrors on ib, the tail split about the ib diode
     m0 = dev("m0", lambda nf: alt("vss", o + "tail", nf), "ib", 2)
     mb0 = dev("mb0", lambda nf: alt("vss", "ib", nf), "ib", 1, False)
-    mb1 = dev("mb1", lambda nf: alt("vss", o + "nbp", nf), "ib", 1, False)
+    mb1 = [dev("mb1", lambda nf: alt("vss", o + "nbp", nf), "ib", 1, False)[0] for _ in range(4)]
     mb8 = dev("mb8", lambda nf: alt("vss", o + "nbpc", nf), "ib", 1, False)
-    row2 = [pt(3), mb1[0], m0[0], mb0[0], m0[1], mb8[0], pt(3)]
+    row2 = [pt(3), mb8[0], mb1[0], m0[0], mb1[1], mb0[0], mb1[2], m0[1], mb1[3], pt(3)]
     # sinks interdigitated: m9/m10 on ib, m11/m12 on cmc, drains sn/sp of the folding
     kind, w, l = OTA["m9"]
     nf, wf = fingers(w / 2, WMAX)
@@ -713,18 +725,19 @@ def ota_stack():
     row3 = [pt(3), m7[0], None] + sinks + [None, m8[0], None, mb4[0], mb7[0], None, mb6[0], pt(3)]
     # p sources interdigitated (m3 feeds fn, m4 fp), cascodes ABBA
     kind, w, l = OTA["m3"]
-    nf, wf = fingers(w, WMAX, True)
+    nf, wf = fingers(w, 12.5, True)
     st = ["vdd"]
     for k in range(nf):
-        st += [o + ("fn" if k % 2 == 0 else "fp"), "vdd"]
+        st += [o + ("fn" if k % 4 in (0, 3) else "fp"), "vdd"]   # abba: equal centroids
     src = Mos("sources", kind, wf, l, st, [o + "nbp"] * (2 * nf))
-    m5 = dev("m5", lambda nf: alt(o + "fn", "v2n", nf), o + "nbpc", 2)
-    m6 = dev("m6", lambda nf: alt(o + "fp", "v2p", nf), o + "nbpc", 2)
-    mb2 = dev("mb2", lambda nf: alt("vdd", o + "nbp", nf), o + "nbp", 1, False)
+    m5 = dev("m5", lambda nf: alt("v2n", o + "fn", nf), o + "nbpc", 2)
+    m6 = dev("m6", lambda nf: alt("v2p", o + "fp", nf), o + "nbpc", 2)
+    mb2 = [dev("mb2", lambda nf: alt("vdd", o + "nbp", nf), o + "nbp", 1, False)[0] for _ in range(4)]
     mb3 = dev("mb3", lambda nf: alt("vdd", o + "vcmb", nf), o + "nbp", 1, False)
     mb5 = dev("mb5", lambda nf: alt("vdd", o + "nbnc", nf), o + "nbp", 1, False)
     mb9 = dev("mb9", lambda nf: alt("vdd", o + "nbpc", nf), o + "nbpc", 1, False)
-    row4 = [nt(4), m5[0], m6[0], m6[1], m5[1], nt(4), src, nt(4), mb2[0], mb3[0], mb5[0], None, mb9[0], nt(4)]
+    row4 = [nt(4), m5[0], m6[0], m6[1], m5[1], nt(4), src, nt(4),
+            mb2[0], mb3[0], mb2[1], mb2[2], mb5[0], mb2[3], nt(4), mb9[0], nt(4)]
     # common-mode feedback switches and their clock inverters
     _, wn, ln = OTA["swn"]
     _, wp, lp = OTA["swp"]
@@ -733,7 +746,7 @@ def ota_stack():
           ("s5", o + "crpo", "v2p", "p2", o + "p2b"), ("s6", o + "crno", "v2n", "p2", o + "p2b"),
           ("s7", o + "crpg", o + "cmc", "p2", o + "p2b"), ("s8", o + "crng", o + "cmc", "p2", o + "p2b")]
     cm = [taps(0.5, 1)] + [tg(n, a, b, e, eb, False, wn, ln, wp, lp) for n, a, b, e, eb in sw]
-    cm += [inv("i1", "p1", o + "p1b", wn, wp, ln), inv("i2", "p2", o + "p2b", wn, wp, ln), taps(0.5, 1)]
+    cm += [inv("i1", "p1", o + "p1b", wn, wp, ln, lp), inv("i2", "p2", o + "p2b", wn, wp, ln, lp), taps(0.5, 1)]
     rows = {}
     widths = {}
     for key, items in [("1", row1), ("2", row2), ("3", row3), ("4", row4)]:

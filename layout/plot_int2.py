@@ -1,4 +1,3 @@
-"""Writes doc/img/int2_layout.png, a picture generated from build/gds/int2.gds (turned a quarter, array on the right)."""
 import os
 import sys
 
@@ -13,12 +12,12 @@ if not os.path.exists(src):
 layout = db.Layout()
 layout.read(src)
 cell = layout.top_cell()
-cell.transform(db.Trans(db.Trans.R270))
+cell.transform(db.Trans(db.Trans.R270))   # turned a quarter: the array on the right
 for li in layout.layer_indexes():
     if layout.get_info(li).datatype in (5, 4):
         cell.shapes(li).clear()
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-tmp = out + ".gds"
+tmp = os.path.join(os.path.dirname(os.path.abspath(src)), "int2_plot.gds")
 layout.write(tmp)
 
 view = lay.LayoutView()
