@@ -18,6 +18,8 @@ OUT = "doc/crossings.md"
 BENCHES = [
     ("int1_ac", {"fsr": "0"}, [("ugbw_mhz", "min", 25, "row ota1_ugbw"), ("pm_deg", "min", 60, "row ota1_pm"),
                                ("cm_pm_deg", "min", 45, "row cm1_pm"), ("ron_max_kohm", "max", 10, "switch budget")]),
+    ("int2_ac", {"lowgain": "2"}, [("ugbw_mhz", "min", 25, "row ota2_ugbw"), ("pm_deg", "min", 60, "row ota2_pm"),
+                                   ("cm_pm_deg", "min", 45, "row cm2_pm")]),
     ("bias_start", {"tramp": "1e-6"}, [("started_pct", "min", 95, "row bias_startup"),
                                        ("started_pct", "max", 105, "row bias_startup")]),
     ("comp_tb", {}, [("delay_1mv_ns", "max", 20, "comparator budget"), ("right_p1mv", "min", 4, "all +1 mV right"),

@@ -1,6 +1,5 @@
 #!/usr/bin/env bash
-# System set-up for ESTAM: the Debian packages the project uses, and a check that the tools
-# that come with the machine (the sign-off command, ngspice, the SKY130 kit) are there.
+# Debian packages, and a check that the tools that come with the machine are there
 set -euo pipefail
 if command -v apt-get >/dev/null 2>&1; then
   export DEBIAN_FRONTEND=noninteractive
@@ -8,7 +7,7 @@ if command -v apt-get >/dev/null 2>&1; then
   apt-get install -y -qq make python3 python3-pip git >/dev/null
 fi
 missing=0
-for tool in signoff ngspice python3 make; do
+for tool in signoff ngspice magic netgen klayout python3 make; do
   if ! command -v "$tool" >/dev/null 2>&1; then
     echo "setup: $tool is not on PATH" >&2
     missing=1
