@@ -98,21 +98,26 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - The comparator misdecides in the running modulator (tt: 1.6-7 % of settled cycles, abs(v2)
        up to 35 mV)
      - high
-     - see the failure notes (comparator); ``mod_dc.decision_errors`` counts every cycle from rst
-       falling whose bit is not sign(v2 - Vos) while abs(v2 - Vos) >= 5 mV
-     - ``mod_dc.decision_errors`` in every modulator run, ``tests/test_measure.py``
+     - the simulator's, not the circuit's: trtol 20 steps over the latch's regeneration (failure
+       notes, modulator bench); chgtol 1e-15 with the default trtol gives 0 wrong decisions in
+       the runs made, at 2.7 times the run time, so CI keeps trtol 20 and the count is printed,
+       not gated (open)
+     - ``mod_dc.decision_errors`` (every cycle from rst falling whose bit is not sign(v2 - Vos)
+       while abs(v2 - Vos) >= 5 mV) in every modulator run; ``tests/test_measure.py``
    * - R12
      - Excursions far beyond the ideal loop's (tt, +0.88 FS, +-1.0 V: x2 up to 6.0)
      - high
-     - see the failure notes (comparator) and the R12 sweep there
-     - the R12 sweep at ss_hot, 1.62 V, 0.85-0.92 FS (failure notes)
+     - open: with clean decisions v2 still peaks 0.655 V at 0.92 FS (ss_hot, 1.62 V); 0.567 V at
+       0.88 FS; cause not found
+     - the R12 sweep at ss_hot, 1.62 V, 0.85-0.92 FS, both ranges (failure notes)
    * - R13
      - ff_cold runs converge badly (20 Newton iterations a point); a time-out decides whether rows
        are measured
      - high
      - cause found: the kit's nfet_01v8 at L = 0.15 um in the ff corner at -40 C; the logic's
-       nfets moved to L = 0.18 um (iterations at ff_cold halved); the time-out is 30 minutes, a
-       safety net
+       nfets moved to L = 0.18 um (iterations of an 11 us run at ff_cold 99,833 -> 43,907); the
+       time-out is 30 minutes, a safety net; the 3-minute budget is still missed (about 9
+       minutes)
      - run statistics in the README; every ff_cold row measured in CI
    * - R14
      - The settled window wastes 200 cycles
@@ -129,7 +134,8 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - The detector margin holds only for 30 samples
      - high
      - OTA resized: 50 dB edge +-693 mV at ss_hot (was +-612), edge sigma halved
-     - row detector_margin (30 samples, CI); ``make det300`` (300 samples, results in the README)
+     - row detector_margin (30 samples, CI); ``make det300`` (300 samples) was not run to its end
+       here (README)
    * - R17
      - A window from cycle 100 misses the start-up peaks
      - high

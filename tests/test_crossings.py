@@ -20,16 +20,18 @@ comp_tb ss_cold_nom: delay_1mv_ns=1.1, right_p1mv=4, right_m1mv=4
 def test_parse_reads_each_corner_of_its_bench_only():
     r = x.parse(OUT, "int1_ac")
     assert set(r) == {"ss_cold_nom", "tt_rc_low"}
-    assert r["ss_cold_nom"]["ugbw_mhz"] == 61.2 and r["tt_rc_low"]["cm_pm_deg"] == 44.9
-    assert x.parse(OUT, "comp_tb")["ss_cold_nom"]["delay_1mv_ns"] == 1.1
+    assert r["ss_cold_nom"]["ugbw_mhz"] == "61.2" and r["tt_rc_low"]["cm_pm_deg"] == "44.9"
+    assert x.parse(OUT, "comp_tb")["ss_cold_nom"]["delay_1mv_ns"] == "1.1"
     assert x.parse(OUT, "det_mc") == {}
 
 
 def test_parse_fails_on_garbled_figures():
     with pytest.raises(x.CrossingsError):
-        x.parse("int1_ac tt: ugbw_mhz=fast\n", "int1_ac")
-    with pytest.raises(x.CrossingsError):
         x.parse("int1_ac tt: ugbw_mhz 30\n", "int1_ac")
+    # a judged figure that is no number fails when the table reads it; one not judged may be a range
+    r = {"int1_ac": x.parse("int1_ac tt: ugbw_mhz=fast, fud=1e8..2e8\n", "int1_ac")}
+    with pytest.raises(x.CrossingsError, match="ugbw_mhz"):
+        x.table(r, ["tt"])
 
 
 @pytest.mark.parametrize("v,kind,bound,ok", [(25, "min", 25, True), (24.9, "min", 25, False),

@@ -38,7 +38,9 @@ class CrossingsError(Exception):
 
 
 def parse(text, bench):
-    """The figures a `signoff sim` run printed for one bench: {corner: {name: value}}."""
+    """The figures a `signoff sim` run printed for one bench: {corner: {name: value}}. Values stay
+    text here (a bench may print a range under a name it does not judge); number() reads the
+    ones that are held to a bound."""
     out = {}
     for ln in text.splitlines():
         m = LINE.match(ln.strip())
@@ -49,12 +51,16 @@ def parse(text, bench):
             k, sep, v = item.strip().partition("=")
             if not sep:
                 raise CrossingsError(f"{bench}: unreadable figure {item.strip()!r}")
-            try:
-                figs[k] = float(v)
-            except ValueError as e:
-                raise CrossingsError(f"{bench}: {k} = {v!r} is not a number") from e
+            figs[k] = v
         out[m.group(2)] = figs
     return out
+
+
+def number(text, what):
+    try:
+        return float(text)
+    except ValueError as e:
+        raise CrossingsError(f"{what} = {text!r} is not a number") from e
 
 
 def judge(value, kind, bound):
@@ -75,6 +81,8 @@ def table(results, corners):
             cells = []
             for c in corners:
                 v = results.get(bench, {}).get(c, {}).get(fig)
+                if v is not None:
+                    v = number(v, f"{bench}.{fig} at {c}")
                 if v is None:
                     cells.append("no value")
                     misses.append(f"{bench}.{fig} at {c}: no value")

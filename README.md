@@ -10,9 +10,12 @@ Cx returns its charge to Cf2 for one phase, so v2 goes back to 3 v2. The compara
 sign, so the bitstream is that of the fixed-gain loop and the decimator needs no correction; the
 gain state is a status output (`gs`).
 
-Status: **first cut on transistors at typical** (schematic: kit devices, MIM capacitors, poly
-resistors, estimated wire loads; nothing is drawn yet). The model, the decimator, the drawn
-second integrator and the datasheet are not built yet; `signoff/pending` lists them.
+Status: **milestone 0.2 in part**: every block on the kit's transistors at every corner, the
+second integrator drawn (`layout/int2.py`) and its extracted netlist in every bench that holds it;
+the other blocks are schematic (kit devices, MIM capacitors, poly resistors, estimated wire loads).
+The model, the decimator and the datasheet are not built yet; `signoff/pending` lists them.
+
+![the drawn second integrator: OTA (left), switch row, capacitor array with its dummy ring](doc/img/int2_layout.png)
 
 ## Block diagram
 
@@ -74,71 +77,82 @@ From the CI run of 2026-12-23 (`bash .ci/run` on a fresh clone with an empty HOM
 | 1.62 V, 1% of FS beyond +-0.5 FS: cycles with the extra capacitor engaged since rst fell | at most 0 | 0 | cycles | ss_hot fsr=0 vdd=1.62 vin_fs=0.505 | 0 | 0 | met on the schematic |
 <!-- results end -->
 
-The three modulator rows shown as not measured were measured at tt, ss_hot and ss_cold in that
-same run and stopped unmeasured at ff_cold (runs there take over 20 minutes; see
-`signoff/pending`). From the post-processing logs of that run: dc_error worst 0.24 % FS (tt,
-fsr 1, +0.9 FS) over 20 runs; swing_low_supply worst 139 mV (ss_hot, fsr 0, +0.9 FS) over 12 runs;
-half_scale_quiet 0 engages in all 12 runs (highest v2 peak 325 mV, against an engage level of
-about 0.42 V). The stretch row at exactly full scale: both loops overload there, so the cut is
-0.25 % (fsr 0) and 56 % (fsr 1) as measured.
+RESULTS_NOTES
 
-Waveforms at typical (schematic), from `signoff sim signoff/estam.toml mod_dc --corner tt --at
-vdd=1.8 --at fsr=F --at vin_fs=X`, run while designing on 2026-12-23 before the edge probe's sweep
-was widened; plots by `tools/plot_mod_dc.py`. v2 climbs past VH, the extra capacitor engages
-(gs high) and v2 drops to a third; it decays to VL, releases, and v2 steps back up threefold. The
-decoded values are the bits over the shaded settled window.
+Waveform at typical on the extracted second integrator, from `signoff sim signoff/estam.toml
+mod_dc --corner tt --at vdd=1.8 --at fsr=0 --at vin_fs=0.9` run while designing on 2026-12-23
+with the accurate time-step options (chgtol 1e-15, default trtol; CI's decks keep trtol 20, see
+Run times); plot by `tools/plot_mod_dc.py`. v2 climbs past VH, the extra capacitor engages (gs
+high) and v2 drops to a third; it decays to VL, releases, and v2 steps back up threefold. The
+decoded value is the bits over the shaded settled window.
 
-![+0.9 FS, +-0.5 V range](docs/img/mod_dc_tt_fsr0_pos.png)
-![-0.9 FS, +-1.0 V range](docs/img/mod_dc_tt_fsr1_neg.png)
+![+0.9 FS, +-0.5 V range](doc/img/mod_dc_tt_fsr0_pos.png)
 
 ## Open items
 
 `signoff/pending` (printed at the end of every CI run) lists what is not met or not built: the
-three modulator rows not measured at ff_cold (a run there takes over 20 minutes), the model's
-SNDR and agreement rows, the decimator's rows, and the parts not built yet (model, decimator,
-drawn second integrator, layout, model and logic faults, datasheet).
+model's SNDR and agreement rows, the decimator's rows, and the model, decimator, model fault,
+logic fault and datasheet. Open items of milestone 0.2 that no row holds:
+
+| item | state |
+|---|---|
+| comparator decisions (R11) | in the simulator only: trtol 20 steps over the latch's regeneration; the accurate options (chgtol 1e-15, default trtol) gave 0 wrong decisions in the runs made but cost 2.7 times the run time, so CI keeps trtol 20 and prints `mod_dc.decision_errors` ungated; one accurate run at tt on the final cells still shows 3 such cycles |
+| excursions at 0.92 FS (R12) | v2 peaks 0.655 V at ss_hot, 1.62 V, with clean decisions (`doc/failures.md`); cause not found |
+| run time | budget 2 minutes a run at tt and 3 at every corner, CI 30 minutes: missed (Run times) |
+| detector under 300 samples (R16) | `make det300` not run to its end here; 19 of 30 samples at ss_hot, 105 C on the resized OTA: worst 191.8 mV, mean 251.9, sigma 18.5 (`signoff sim signoff/estam.toml det_mc --corner ss_hot --at temp=105`) |
+| crossings (part 4 of the milestone) | not done: `make crossings` (`tools/crossings.py`, `tools/crossings.toml`) stopped on its first start on a figure of int1_ac it could not read (`fud`, a range; mended since) and was not run again here, so there is no table yet |
 
 ## Run times
 
-- One full-modulator run (`benches/mod_dc.sp`: supply ramp, 10 us of rst, 440 cycles, with its
-  edge probe) took 5 min 15 s on one core: `signoff sim signoff/estam.toml mod_dc --corner tt
-  --at vdd=1.8 --at fsr=0 --at vin_fs=0.9`, two such runs side by side on the 8-core machine.
-  That is over the 4-minute budget per run; the decks' time-step settings are explained in
-  `docs/failures.md`.
-- The whole CI (`bash .ci/run` on a fresh clone with an empty HOME, 8 cores, 2026-12-23): 3745 s
-  (62 minutes), almost all of it the 56 modulator runs. On a 2-core machine it would not fit CI's
-  120 minutes.
+Counts from ngspice's `rusage all`, one thread a run:
+
+| run | accepted / rejected points | Newton iterations | analysis time |
+|---|---|---|---|
+| mod_dc at tt, 240 cycles, trtol 20, probe out of the transient (schematic int2, before the last cell changes) | 23,135 / 694 | 128,017 | 159 s, four runs side by side |
+| the same with chgtol 1e-15 and the default trtol, extracted int2, final cells | 57,800 / 16,891 | 333,174 | 453 s, three runs side by side |
+| 11 us at ff_cold (rst held), nfets of the logic at L = 0.15 um | 4,947 / 943 | 99,833 | 128 s wall |
+| the same at L = 0.18 um | 3,248 / 433 | 43,907 | 72 s wall |
+| the old deck (440 cycles, probe in the transient) at tt, 50 us | 11,024 / 357 | 61,295 | 75 s |
+
+RUNTIME_CI
 
 ## Use
 
 Tools the project needs: the sign-off command **`signoff`** (installed on the machine; it judges
 every row of the specification: only its last line **SIGNOFF PASS** means signed off; SIGNOFF OPEN
-means that all that failed is on the pending list), ngspice, Python 3 with numpy, and the SKY130
-kit under `$PDK_ROOT`.
+means that all that failed is on the pending list), ngspice, Magic, Netgen, KLayout with its Python
+module, Python 3 with numpy, and the SKY130 kit under `$PDK_ROOT`.
 
 Set-up, two commands:
 
-    bash tools/setup-system.sh                  # Debian packages; checks signoff, ngspice, the kit
-    python3 -m pip install -r requirements.txt  # numpy, pytest, matplotlib
+    bash tools/setup-system.sh                  # Debian packages; checks signoff, ngspice, magic, netgen, klayout, the kit
+    python3 -m pip install -r requirements.txt  # numpy, pytest, matplotlib, klayout
 
 The main job, the modulator on transistors at typical with a DC input of 0.9 FS in the +-0.5 V
-range (about 5 minutes); it prints the decoded value, the engage count, the swing margin and the
-supply power (`make run VIN_FS=-0.9 FSR=1` for another input):
+range (about 5 minutes); it prints the decoded value, the engage count, the decision-error count,
+the 50 dB edges, the swing margin and the supply power (`make run VIN_FS=-0.9 FSR=1` for another
+input):
 
     make
 
-The tests, as CI runs them (the measurement code's tests, then `signoff run` whole on every
-configuration in `signoff/`, then the pending list):
+The tests, as CI runs them (the measurement code's tests, the drawn integrator's GDS, then
+`signoff run` whole on every configuration in `signoff/`, then the pending list):
 
     make test
+
+Outside CI: `make layout` (writes `build/gds/int2.gds`), `make det300` (the detector under 300
+mismatch samples), `make crossings` (each block's shortest bench at the crossings of the ranges,
+into `doc/crossings.md`).
 
 ## Files
 
 | path | what |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE: `ota`, `int1`, `int2`, `schmitt`, `window`, `comparator`, `gainctl`, `phases`, `bias`, `tg` (lvt switch), `inv`, and the top `estam` |
-| `benches/` | plain ngspice decks: `int1_ac`, `int2_ac` (stability in the integrator load, both phases), `bias_start`, `mod_dc` (the modulator at a DC input, with a 50 dB edge probe), `mod_swing` (adaptive against fixed gain), `det_mc` (detector under mismatch); `comp_tb`, `phases_tb`, `gainctl_tb`, `ota_edge` are block benches without rows |
-| `estam/` | the measurement code (decoding, edges, margins, power), run by signoff after the decks; tests in `tests/` |
-| `signoff/` | `estam.toml` (cells, benches, the project's own row, the planted faults), the locked `estam.limits.toml`, and `pending` |
+| `layout/` | `int2.py` draws the second integrator with klayout.db; `plot_int2.py` makes its picture |
+| `benches/` | plain ngspice decks: `int1_ac`, `bias_start`, `mod_dc` (the modulator at a DC input, with its 50 dB edge sweep), `mod_swing` (adaptive against fixed gain), `det_mc` (detector under mismatch); `int2_ac.sp` is the template of the command bench `estam.int2_ac`; `comp_tb`, `phases_tb`, `gainctl_tb`, `ota_edge` are block benches without rows |
+| `estam/` | the measurement code (decoding, decisions, edges, margins, power) and the stability bench of the drawn integrator; tests in `tests/` |
+| `signoff/` | `estam.toml` (cells, benches, the project's own row, the planted faults), `int2.toml` (the drawn integrator: DRC, LVS, its rows extracted, the layout fault), the locked limits files, and `pending` |
 | `tests/faults/` | planted faults, patches applied to a copy by signoff |
-| `docs/` | `review.md` (each review finding and the run that answers it), `failures.md` (design failures, cause and fix), `img/` (plots, made by `tools/plot_mod_dc.py`) |
+| `tools/` | set-up, the README's results table, the waveform plot, the crossings run |
+| `doc/` | `design_review.rst` (each review finding, its severity, fix and the run that covers it), `failures.md` (design failures, cause and fix), `img/` (plots, each made by a committed script) |

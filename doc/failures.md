@@ -100,11 +100,17 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   a figure, so that run gave no dc_error either. Fix: a sweep 1.4 times wider (+-1.6 V at tt,
   +-1.4 V at ss), checked against the probe bench at tt, ss_hot and ss_cold (edges unchanged
   within 1 mV).
-- **Modulator runs at ff_cold take over 20 minutes.** At ff, -40 C the transient takes twice the
-  time points of tt per cycle (faster edges under the same local-truncation control), so a run
-  needs about 15 minutes alone and over 20 with eight side by side. Open: the runs stop at 12
-  minutes in CI and the three rows measured there (dc_error, swing_low_supply, half_scale_quiet)
-  stand in `signoff/pending` as not measured at ff_cold.
+- **Modulator runs at ff_cold took over 20 minutes.** At ff, -40 C the transient needed about 20
+  Newton iterations a time point (tt 5.5) and twice the points. Cause, found by removing blocks
+  from an 11 us run (rst held) one at a time: the kit's nfet_01v8 at L = 0.15 um in the ff
+  corner at -40 C; the phases cell alone reproduced it, and neither its poly resistor, its MIM
+  capacitor, its cross-coupling, rshunt, gmin, itl4, vntol, gear nor Sparse changed it. Fix:
+  every standard nfet at L = 0.15 um in the logic (phases, comparator, gainctl, inv, the OTA's
+  CMFB switches and clock inverters) at L = 0.18 um: the 11 us run went from 99,833 to 43,907
+  iterations and from 4,947 to 3,248 accepted points. Still open: about 14 iterations a point
+  remain at ff_cold (pfets at 0.15 um got worse, lvt nfets changed little; the kit flip-flops
+  of the bench load cost 13 %); a whole run there takes about 9 minutes, against the 3-minute
+  budget.
 
 ## Second integrator layout (layout/int2.py)
 
@@ -121,6 +127,12 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
 - **Sink fingers of the wrong width**, found by reading before the first LVS run: the
   interdigitated sinks split each device's whole W rather than W/2 over its two fingers. Fix:
   fingers of W/2.
+
+- **Off-grid contacts** after the OTA resize: widths of 11.29 and 5.645 um put contact centres
+  off the 5 nm grid, and snapping each edge alone made 0.175 um cuts (ct.1_b, ct.2, mcon.2,
+  via2.1a_b) and 0.075 um li enclosure (li.5). Fix: a cut's centre is snapped and its size kept.
+- **Latch-up spacing (LU.3)**: the widened bias pfets put p-diffusion over 15 um from an n-tap.
+  Fix: an n-tap strip between xmb2d and xmb9.
 
 ## OTA output swing (cells/ota.spice)
 
@@ -150,3 +162,44 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   bench stops with an error when a net is missing or drives no gate (R19).
 - **A template comment tripped its own check**: the comment spelled out the placeholder form, so
   the unfilled-field check stopped every run. The comment was reworded; the check stays.
+
+## Modulator bench (benches/mod_dc.sp)
+
+- **The comparator "misdecided" in the running modulator (R11), in the simulator only.** With
+  trap, trtol 20 and the default chgtol, a step of about 300 ps spans the latch's regeneration
+  (time constant about 15 ps): a trapezoidal step longer than twice a growing mode's time
+  constant flips its sign, so the decision followed integration error (tt, v2 = -35.7 mV, q = 1,
+  op's pull-down at Vgs 1.7 V with op rising). The comparator alone under the deck's options
+  made 16 wrong decisions of 40 at 5-35 mV; with chgtol 1e-15 and the default trtol, 0 of 40,
+  and 0 in modulator runs at tt, ss_hot, ss_cold and ff_cold (before: 35 of 780 cycles at tt).
+  Kickback (13 mV, always against the decision under way), supply and clock coupling were ruled
+  out on the resolved waveforms. Slowing the latch (tail 0.42/2 um) cut the errors but not to 0:
+  the step grows with the circuit's time scale. Open: those options cost 2.7 times the run time
+  at tt (a whole run 495 s on one core, 57,800 points), too long for CI, so the decks keep
+  trtol 20 and `decision_errors` is printed, not gated; a run with the accurate options, the
+  extracted int2 and the final cells at tt still showed 3 such cycles, not analysed yet.
+- **The edge probe's transient cost time points in every run (R15).** Fix: two circuits in one
+  deck: the modulator's feeds are `dc 0` (dead in the op and dc runs), the probe's have a
+  transient value of 0 (dead in the transient); after the transient the probe's CMFB hold is
+  bisected to an output common mode of VCM and the probe is swept in DC (edges within 2 mV of a
+  10 mV-step sweep, and of det_mc's).
+- **The DC sweep took 80 s.** The unpowered modulator is still evaluated at every sweep point
+  (170 Newton iterations a point; rshunt and Sparse did not help). Fix: 20 mV steps to +-1.5 V,
+  151 points.
+- **Excursions beyond the ideal loop's remain with clean decisions (R12).** Scratch runs at
+  ss_hot, 1.62 V, with the accurate time-step options (0 wrong decisions in each), 240 cycles,
+  peaks over every cycle after rst falls, on the OTA before its resize (edge about 0.6 V):
+
+  | fsr | input (FS) | max v1 (V) | max v2 (V) | cycles with Cx in |
+  |---|---|---|---|---|
+  | 0 | 0.85 | 0.512 | 0.542 | 52 of 241 |
+  | 1 | 0.85 | 0.512 | 0.543 | 70 of 241 |
+  | 0 | 0.88 | 0.525 | 0.567 | 130 of 241 |
+  | 1 | 0.88 | 0.439 | 0.466 | 56 of 241 |
+  | 0 | 0.92 | 0.542 | 0.655 | 154 of 241 |
+  | 1 | 0.92 | 0.543 | 0.659 | 149 of 241 |
+
+  At 0.92 FS v2 climbs about 20 mV a cycle with Cx engaged while the bit stays 1 from cycle 15
+  past 34 (x2 about 5.9 against about 3.5 in the ideal loop from the reset state). Open: the cause
+  (start-up from rst, loop gain or leak) is not found; 0.92 FS is beyond the rows' 0.9 FS, and
+  the resized OTA's edge at ss_hot is +-693 mV.
