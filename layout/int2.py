@@ -552,20 +552,25 @@ def draw_array(ya0):
             reach.setdefault((r + 1, tnet), []).append(xc)
             reach.setdefault((r, bnet), []).append(xc)
     spans = {}
+
+    def track(r, y, net, x_left, layer, hw, via):
+        """a net's track in one channel, both halves, each only as far as its farthest plate"""
+        for n, x0 in [(net, x_left), (MIRROR[net], right(x_left))]:
+            xs = reach.get((r, n))
+            if not xs:
+                continue
+            far = max(xs) if n == net else min(xs)
+            wire(n, layer, x0, y - hw, far, y + hw)
+            rect(layer, x0 - 0.25, y - hw, x0 + 0.25, y + hw)
+            rect(layer, far - 0.3, y - hw, far + 0.3, y + hw)
+            via(x0, y)
+            spans.setdefault(net, []).append(y)
+
     for r in range(1, ROWS):
         yc = ya0 + (r - 1) * PY + UNIT
         for k, net in enumerate(TOP_NETS):
             y = yc + TOP_Y[k]
-            for n, x0 in [(net, LEFT_TOP[net]), (MIRROR[net], right(LEFT_TOP[net]))]:
-                xs = reach.get((r, n))
-                if not xs:
-                    continue
-                far = max(xs) if n == net else min(xs)
-                wire(n, "m3", x0, y - 0.2, far, y + 0.2)
-                rect("m3", x0 - 0.25, y - 0.2, x0 + 0.25, y + 0.2)
-                rect("m3", far - 0.3, y - 0.2, far + 0.3, y + 0.2)
-                via3(x0, y)
-                spans.setdefault(net, []).append(y)
+            track(r, y, net, LEFT_TOP[net], "m3", 0.2, via3)
         for k, net in enumerate(BOT_NETS):
             y = yc + BOT_Y[k]
             if net == "vss":
@@ -573,16 +578,7 @@ def draw_array(ya0):
                 via2(LEFT_BOT[net], y)
                 spans.setdefault(net, []).append(y)
                 continue
-            for n, x0 in [(net, LEFT_BOT[net]), (MIRROR[net], right(LEFT_BOT[net]))]:
-                xs = reach.get((r, n))
-                if not xs:
-                    continue
-                far = max(xs) if n == net else min(xs)
-                wire(n, "m2", x0, y - 0.15, far, y + 0.15)
-                rect("m2", x0 - 0.25, y - 0.15, x0 + 0.25, y + 0.15)
-                rect("m2", far - 0.3, y - 0.15, far + 0.3, y + 0.15)
-                via2(x0, y)
-                spans.setdefault(net, []).append(y)
+            track(r, y, net, LEFT_BOT[net], "m2", 0.15, via2)
     y0 = ya0 - PY + UNIT + BOT_Y[-1]
     wire("vss", "m2", LEFT_BOT["vss"] - 0.25, y0 - 0.15, 11 * PX + UNIT / 2 + 0.3, y0 + 0.15)
     via2(LEFT_BOT["vss"], y0)
