@@ -77,7 +77,24 @@ From the CI run of 2026-12-23 (`bash .ci/run` on a fresh clone with an empty HOM
 | 1.62 V, 1% of FS beyond +-0.5 FS: cycles with the extra capacitor engaged since rst fell | at most 0 | 0 | cycles | ss_hot fsr=0 vdd=1.62 vin_fs=0.505 | 0 | 0 | met on the schematic |
 <!-- results end -->
 
-RESULTS_NOTES
+The table above is still that of the last whole run, before this milestone's changes. This
+milestone's whole run (`bash .ci/run` on a fresh clone of commit 828e1b6 with an empty HOME, 8
+cores, started 2026-12-23 17:30) did not finish within the session; what it had measured by
+18:30, with the extracted second integrator in every bench that holds it (every figure below is
+read from that run's own logs):
+
+| row | figure so far | where | status |
+|---|---|---|---|
+| ota1_ugbw, ota1_pm, cm1_pm | worst 59.0 MHz, 76.5 deg, 92.4 deg | ss_hot / ff_cold / ff_cold | met, schematic |
+| ota2_ugbw | worst 24.80 MHz (lowgain 2) | ss_hot | missed, extracted (24.97 at tt) |
+| ota2_pm, cm2_pm | worst 67.4 deg, 89.6 deg | tt lowgain 1, ff_cold lowgain 0 | met, extracted |
+| bias_startup | 99.9999-100.002 % | every corner, both ramps | met, schematic |
+| dc_error | worst 0.48 % FS | tt, ss_hot, ss_cold (ff_cold running) | met |
+| swing_low_supply | -61.7 mV (v2 756 mV against a 694 mV edge) | ss_hot, fsr 1, +0.9 FS | missed |
+| adapt_engages, power | 6-9 engages; 0.95 mW | tt | met |
+
+The 50 dB edges from the deck's DC sweep: +-946 mV at tt, +-694 mV at ss_hot 1.62 V.
+`mod_dc.decision_errors` (printed, not gated): 0 to 8 cycles a run with the decks' trtol 20.
 
 Waveform at typical on the extracted second integrator, from `signoff sim signoff/estam.toml
 mod_dc --corner tt --at vdd=1.8 --at fsr=0 --at vin_fs=0.9` run while designing on 2026-12-23
@@ -90,8 +107,9 @@ decoded value is the bits over the shaded settled window.
 
 ## Open items
 
-`signoff/pending` (printed at the end of every CI run) lists what is not met or not built: the
-model's SNDR and agreement rows, the decimator's rows, and the model, decimator, model fault,
+`signoff/pending` (printed at the end of every CI run) lists what is not met or not built:
+ota2_ugbw on the extracted integrator at lowgain 2 (24.80 MHz against 25), swing_low_supply at
+ss_hot (-61.7 mV), the model's SNDR and agreement rows, the decimator's rows, and the model, decimator, model fault,
 logic fault and datasheet. Open items of milestone 0.2 that no row holds:
 
 | item | state |
@@ -114,7 +132,10 @@ Counts from ngspice's `rusage all`, one thread a run:
 | the same at L = 0.18 um | 3,248 / 433 | 43,907 | 72 s wall |
 | the old deck (440 cycles, probe in the transient) at tt, 50 us | 11,024 / 357 | 61,295 | 75 s |
 
-RUNTIME_CI
+The whole CI of this milestone was not measured: its run started at 17:30 had finished 20 of
+the 56 modulator runs by 17:54 (eight side by side, about 9 minutes each with other work on the
+machine), so the whole run takes over an hour on 8 cores, against the 30-minute aim, and would
+not fit CI's 120 minutes on a 2-core machine. The last whole CI, before this milestone: 3745 s.
 
 ## Use
 
