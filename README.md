@@ -91,6 +91,7 @@ read from that run's own logs):
 | bias_startup | 99.9999-100.002 % | every corner, both ramps | met, schematic |
 | dc_error | worst 0.48 % FS | tt, ss_hot, ss_cold (ff_cold running) | met |
 | swing_low_supply | -61.7 mV (v2 756 mV against a 694 mV edge) | ss_hot, fsr 1, +0.9 FS | missed |
+| half_scale_quiet | 1-2 engages (v2 up to 443 mV) | tt, 1.62 V, +-0.5 FS, from a separate `signoff sim` of those four runs | missed |
 | adapt_engages, power | 6-9 engages; 0.95 mW | tt | met |
 
 The 50 dB edges from the deck's DC sweep: +-946 mV at tt, +-694 mV at ss_hot 1.62 V.
@@ -109,7 +110,7 @@ decoded value is the bits over the shaded settled window.
 
 `signoff/pending` (printed at the end of every CI run) lists what is not met or not built:
 ota2_ugbw on the extracted integrator at lowgain 2 (24.80 MHz against 25), swing_low_supply at
-ss_hot (-61.7 mV), the model's SNDR and agreement rows, the decimator's rows, and the model, decimator, model fault,
+ss_hot (-61.7 mV), half_scale_quiet at tt (1-2 engages), the model's SNDR and agreement rows, the decimator's rows, and the model, decimator, model fault,
 logic fault and datasheet. Open items of milestone 0.2 that no row holds:
 
 | item | state |
