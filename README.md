@@ -89,7 +89,7 @@ read from that run's own logs):
 | ota2_ugbw | worst 24.80 MHz (lowgain 2) | ss_hot | missed, extracted (24.97 at tt) |
 | ota2_pm, cm2_pm | worst 67.4 deg, 89.6 deg | tt lowgain 1, ff_cold lowgain 0 | met, extracted |
 | bias_startup | 99.9999-100.002 % | every corner, both ramps | met, schematic |
-| dc_error | worst 0.48 % FS | tt, ss_hot, ss_cold (ff_cold running) | met |
+| dc_error | worst 0.67 % FS | ff_cold, fsr 0, +0.9 FS (all 16 runs) | met |
 | swing_low_supply | -61.7 mV (v2 756 mV against a 694 mV edge) | ss_hot, fsr 1, +0.9 FS | missed |
 | half_scale_quiet | 1-2 engages (v2 up to 443 mV) | tt, 1.62 V, +-0.5 FS, from a separate `signoff sim` of those four runs | missed |
 | adapt_engages, power | 6-9 engages; 0.95 mW | tt | met |
