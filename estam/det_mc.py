@@ -46,14 +46,7 @@ def figures(d):
     """The bench's figures from the columns of one run. Returns a dict (mV)."""
     vh_pos = engage_level(d["vhpos"], "vhpos")
     vh_neg = engage_level(d["vhneg"], "vhneg")
-    vo, vx, voc = d["vo"], d["vx"], d["voc"]
-    edge_neg, edge_pos = m.gain_edges(vo, vx, LIMIT_DB)
-    inside = (vo >= edge_neg) & (vo <= edge_pos)
-    mid = int(np.argmin(np.abs(vo)))
-    drift = float(np.max(np.abs(voc[inside] - voc[mid])))
-    if drift > CM_DRIFT_MAX:
-        raise m.MeasureError(f"output common mode moved {1e3 * drift:.0f} mV inside the edges "
-                             f"(limit {1e3 * CM_DRIFT_MAX:.0f} mV): the held CMFB is no model")
+    edge_neg, edge_pos = m.sweep_edges(d["vo"], d["vx"], d["voc"], LIMIT_DB, CM_DRIFT_MAX)
     margins = {
         "pos": 1e3 * edge_pos - vh_pos,
         "neg": 1e3 * abs(edge_neg) - vh_neg,
