@@ -124,7 +124,8 @@ vc_bl c_bl 0 0.7
 rc_bl xc_ota.cmc c_bl 10meg
 .save v(near) v(v2p) v(v2n) v(vdd) i(vsup) i(vrp) v(xc_ota.cmc) v(c_op) v(c_on) v(c_xp) v(c_xn) i(vc_ibm)
 .control
-tran 10n 253u
+* 40 ns steps at most: 0.4 mV of ramp a step; levels within 0.6 mV of 10 ns steps
+tran 10n 253u 0 40n
 * uniform 10 ns grid: levels are read by index, so that no intermediate value is printed
 linearize v(near) v(v2p) v(v2n) v(vdd) vsup#branch vrp#branch
 let dt = 10e-9

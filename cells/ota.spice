@@ -8,7 +8,7 @@ xmb1a nbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.5
 xmb1b nbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmb1c nbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmb1d nbp ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* vbp diode: four units, each 1/8.86 of a source (79 uA there at its lower vsd)
+* vbp diode: four units, each 1/9.39 of a source (about 84 uA there at its lower vsd)
 xmb2a nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.29 l=1 nf=1 as=3.274 ad=3.274 ps=23.16 pd=23.16
 xmb2b nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.29 l=1 nf=1 as=3.274 ad=3.274 ps=23.16 pd=23.16
 xmb2c nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=11.29 l=1 nf=1 as=3.274 ad=3.274 ps=23.16 pd=23.16
@@ -28,14 +28,14 @@ xmb8 nbpc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.5
 xmb9 nbpc nbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * main path
-* tail: 10x the ib diode, 100 uA
-xm0 tail ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* tail: 11x the ib diode, 110 uA (ugbw at 25 mhz with the extracted int2's charge return)
+xm0 tail ib vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 nf=1 as=12.76 ad=12.76 ps=88.58 pd=88.58
 * input pair: 100 um^2 each for flicker noise; drain shared by two fingers
 xm1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 nf=2 as=14.5 ad=7.25 ps=101.2 pd=50.58
 xm2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 nf=2 as=14.5 ad=7.25 ps=101.2 pd=50.58
-* pmos sources: 79 uA, vdsat 0.17 v at ss 105 c; two fingers halve the folding-node drain
-xm3 fn nbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 as=29 ad=14.5 ps=201.2 pd=100.6
-xm4 fp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=1 nf=2 as=29 ad=14.5 ps=201.2 pd=100.6
+* pmos sources: 84 uA, tail half plus the cascodes' 29; vdsat 0.17 v at ss 105 c; two fingers halve the folding-node drain
+xm3 fn nbp vdd vdd sky130_fd_pr__pfet_01v8 w=106 l=1 nf=2 as=30.74 ad=15.37 ps=213.2 pd=106.6
+xm4 fp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=106 l=1 nf=2 as=30.74 ad=15.37 ps=213.2 pd=106.6
 * pmos cascodes: 30 uA; l = 0.65 trades gm*ro against the folding-node pole
 xm5 outn nbpc fn vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.65 nf=2 as=3.77 ad=7.54 ps=26.58 pd=53.16
 xm6 outp nbpc fp vdd sky130_fd_pr__pfet_01v8_lvt w=26 l=0.65 nf=2 as=3.77 ad=7.54 ps=26.58 pd=53.16
