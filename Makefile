@@ -34,10 +34,13 @@ pending:
 
 # outside CI: the detector under 300 mismatch samples at both temperatures; the worst of each row
 # stands in build/det300/spec/table.md
+DET_TEMPS ?= -40,105
+DET_J ?= 8
 det300:
-	signoff sim signoff/estam.toml det_mc --corner ss_hot --at temp=-40,105 --samples 300 -j 8 --out build/det300
+	signoff sim signoff/estam.toml det_mc --corner ss_hot --at temp=$(DET_TEMPS) --samples 300 -j $(DET_J) --out build/det300
 	cat build/det300/spec/table.md
 
 # outside CI: each block's shortest bench at the crossings of the specification's ranges
+CROSS_J ?= 8
 crossings:
-	$(PYTHON) tools/crossings.py -j 8
+	$(PYTHON) tools/crossings.py -j $(CROSS_J)

@@ -149,7 +149,7 @@ echo info: settled cmc $&cmcset V, output CM $&vocset V
 set vdd = "$&vddv"
 set vocs = "$&vocset"
 set cmcs = "$&cmcset"
-alter rbl = 1e8
+alter rbl = 1e9
 alter rfp = 1e7
 alter rfn = 1e7
 * ---- 2. the two phases, p2 then p1; each: trim the bleed, 4 AC runs (ac1..ac4), figures

@@ -63,7 +63,8 @@ ibc 0 cmc dc 0 ac 0
 * dc points: across each cf (1 tohm = open in the transient, 10 mohm in the ac runs)
 rfp sp v2p 1e12
 rfn sn v2n 1e12
-* cmfb control hold; 1e15 = open in the transient, 100 mohm (trimmed source) in the ac runs
+* cmfb control hold; 1e15 = open in the transient, 1 gohm (trimmed source) in the ac runs, so the
+* common-mode loop keeps its gain down to 1 khz at every corner
 vbl bl 0 0.7
 rbl cmc bl 1e15
 
@@ -91,7 +92,7 @@ end
 echo info: settled cmc $&cmcset V, output cm $&vocset V
 set vocs = "$&vocset"
 set cmcs = "$&cmcset"
-alter rbl = 1e8
+alter rbl = 1e9
 alter rfp = 1e7
 alter rfn = 1e7
 set ph = 2

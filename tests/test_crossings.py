@@ -57,6 +57,17 @@ def test_table_marks_misses_and_missing_values():
     assert sum("comp_tb.delay_1mv_ns" in m and "no value" in m for m in misses) == 2
 
 
+def test_a_failed_run_is_a_miss_at_its_corner_only():
+    text = ("int2_ac ss_cold_nom lowgain=2.0: the command of bench int2_ac exited with 1: error: loop gain "
+            "-0.5 dB at 1e+03 Hz: no gain to cross from; see x/command.log\n"
+            "int2_ac tt_rc_low lowgain=2.0: ugbw_mhz=27, pm_deg=70, cm_pm_deg=90\n")
+    rows, misses = x.table({"int2_ac": x.parse(text, "int2_ac")}, ["ss_cold_nom", "tt_rc_low"])
+    ugbw = next(r for r in rows if r.startswith("| int2_ac | ugbw_mhz"))
+    assert "**run failed**" in ugbw and "| 27 |" in ugbw
+    assert sum("at ss_cold_nom: run failed" in mm for mm in misses) == 3
+    assert not any("tt_rc_low" in mm and "int2_ac" in mm for mm in misses)
+
+
 def test_corners_of_the_config():
     c = x.corners_of(os.path.join(ROOT, "tools", "crossings.toml"))
     assert "ff_hot_low_supply" in c and "int1_ac" not in c and len(c) == 6

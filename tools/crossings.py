@@ -31,6 +31,8 @@ BENCHES = [
 ]
 
 LINE = re.compile(r"^(\w+) (\w+)[^:]*: (.*)$")
+FAILED = "the command of bench "   # signoff sim's line for a run that exited with an error
+ERROR = "error"
 
 
 class CrossingsError(Exception):
@@ -46,8 +48,12 @@ def parse(text, bench):
         m = LINE.match(ln.strip())
         if not m or m.group(1) != bench:
             continue
+        body = m.group(3).strip()
+        if body.startswith(FAILED):
+            out[m.group(2)] = {ERROR: body}
+            continue
         figs = {}
-        for item in m.group(3).split(","):
+        for item in body.split(","):
             k, sep, v = item.strip().partition("=")
             if not sep:
                 raise CrossingsError(f"{bench}: unreadable figure {item.strip()!r}")
@@ -80,7 +86,12 @@ def table(results, corners):
         for fig, kind, bound, what in checks:
             cells = []
             for c in corners:
-                v = results.get(bench, {}).get(c, {}).get(fig)
+                run = results.get(bench, {}).get(c, {})
+                if ERROR in run:
+                    cells.append("**run failed**")
+                    misses.append(f"{bench}.{fig} at {c}: run failed: {run[ERROR]}")
+                    continue
+                v = run.get(fig)
                 if v is not None:
                     v = number(v, f"{bench}.{fig} at {c}")
                 if v is None:

@@ -154,6 +154,13 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   100 uA tail, so a few per cent in the 4 um^2 vbp path became about 7 % of it. Fix: a four-unit
   vbp path and larger bias diodes: edge sigma 26 -> 12 mV (10 samples, ss_hot).
 
+- **The extracted integrator missed 25 MHz at lowgain 2** (24.80 MHz at ss_hot, 24.97 at tt;
+  `signoff sim signoff/int2.toml int2_ac --at lowgain=2`): the resize for swing added folding-node
+  capacitance. More current through the whole OTA (ib2 mirror 18/16) gave 27.8 MHz but cost
+  45 mV of 50 dB edge at ss_hot (693 -> 648 mV, det_mc nominal), since every vdsat grew. Fix: the
+  tail alone to 110 uA (w 44) and the sources to 106 um, so that the cascodes keep their 29 uA:
+  27.1 MHz at ss_hot, 26.8 at tt, pm 71 deg, edge 695 mV.
+
 ## Stability bench of the drawn integrator (estam/int2_ac.py, benches/int2_ac.sp)
 
 - **The loop had no port to break**: the old deck broke it at the OTA's outputs, which the flat
@@ -162,6 +169,12 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   bench stops with an error when a net is missing or drives no gate (R19).
 - **A template comment tripped its own check**: the comment spelled out the placeholder form, so
   the unfilled-field check stopped every run. The comment was reworded; the check stays.
+
+- **The common-mode loop had no gain at 1 kHz at ss -40 C with nominal R and C** (`make
+  crossings`: "loop gain -0.5 dB at 1 kHz"). The 100 Mohm hold on the CMFB control and that
+  net's capacitance make a high-pass corner of a few kHz, and the smaller nominal capacitors
+  raised it past 1 kHz. Fix: a 1 Gohm hold in the AC runs of int1_ac and int2_ac (the bisection
+  still trims it to the settled output CM): 94 deg there; ss_hot figures unchanged to 0.001 MHz.
 
 ## Modulator bench (benches/mod_dc.sp)
 
