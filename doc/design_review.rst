@@ -99,9 +99,9 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        up to 35 mV)
      - high
      - the simulator's, not the circuit's: trtol 20 steps over the latch's regeneration (failure
-       notes, modulator bench); chgtol 1e-15 with the default trtol gives 0 wrong decisions in
-       the runs made, at 2.7 times the run time, so CI keeps trtol 20 and the count is printed,
-       not gated (open)
+       notes, modulator bench); the decks now add chgtol 1e-15 to trtol 20 (1.4 times the
+       iterations): 0 wrong decisions at tt in the runs made, 1 at 6.7 mV at ff_cold; the count
+       is printed, not gated (open)
      - ``mod_dc.decision_errors`` (every cycle from rst falling whose bit is not sign(v2 - Vos)
        while abs(v2 - Vos) >= 5 mV) in every modulator run; ``tests/test_measure.py``
    * - R12

@@ -187,10 +187,28 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   and 0 in modulator runs at tt, ss_hot, ss_cold and ff_cold (before: 35 of 780 cycles at tt).
   Kickback (13 mV, always against the decision under way), supply and clock coupling were ruled
   out on the resolved waveforms. Slowing the latch (tail 0.42/2 um) cut the errors but not to 0:
-  the step grows with the circuit's time scale. Open: those options cost 2.7 times the run time
-  at tt (a whole run 495 s on one core, 57,800 points), too long for CI, so the decks keep
-  trtol 20 and `decision_errors` is printed, not gated; a run with the accurate options, the
-  extracted int2 and the final cells at tt still showed 3 such cycles, not analysed yet.
+  the step grows with the circuit's time scale. Those options cost 2.7 times the run time at tt
+  (a whole run 495 s on one core, 57,800 points), too long for CI.
+- **Cheaper time-step control for the decisions (R11), three tries** (`signoff sim
+  signoff/estam.toml mod_dc --at vdd=1.62 --at fsr=0 --at vin_fs=0.5`, counts from `rusage all`):
+
+  | deck options | corner | accepted / rejected points | Newton iterations | decision errors |
+  |---|---|---|---|---|
+  | trtol 20 (before) | tt | 24,382 / 1,391 | 128,517 | 15 (and 1 engage at half scale) |
+  | trtol 20, chgtol 1e-15 | tt | 35,735 / 5,700 | 183,050 | 0 |
+  | trtol 20, chgtol 1e-15 | ff_cold | 32,926 / 4,815 | 201,368 | 1 (6.7 mV) |
+  | breakpoints every 60 ps from 0.95 to 2.15 ns after each phi1 edge | tt | 48,891 / 1,005 | 197,870 | 4 |
+  | the same from 0 to 2.22 ns, tmax 100 ns | tt | 64,609 / 1,003 | 248,689 | 0 |
+  | the same | ss_cold | 68,033 / 2,974 | 280,955 | 2 (9.2, 8.8 mV) |
+
+  A breakpoint window must start at the phi1 edge itself: under trtol 20 the phase generator is
+  stepped coarsely and p1 rises in one 445 ps step, before a window placed where p1 rises at
+  fine steps (1.02 ns); and each breakpoint costs about four points, since ngspice restarts at a
+  tenth of the gap. The decks now take trtol 20 with chgtol 1e-15, the cheapest of these: 1.4 times
+  the iterations of trtol 20 alone. `decision_errors` is printed, not gated: one cycle at 6.7 mV
+  at ff_cold remains, and the 2-minute run at tt is further off (each of these decks costs more
+  than trtol 20 alone, which already took about 4 minutes).
+
 - **The edge probe's transient cost time points in every run (R15).** Fix: two circuits in one
   deck: the modulator's feeds are `dc 0` (dead in the op and dc runs), the probe's have a
   transient value of 0 (dead in the transient); after the transient the probe's CMFB hold is
