@@ -2,7 +2,7 @@ Design review
 =============
 
 Each finding of the plan's review (R0-R10), of the second review of the plan (cases 1-3) and of
-the review of the first transistor modulator (R11-R20), with its severity, the fix or the reason
+the review of the first transistor modulator (R11-R20), and of the project's own runs (F1-F2), with its severity, the fix or the reason
 for none, and the test or run here that covers it. "Schematic" is the kit's transistors, MIM
 capacitors and poly resistors with estimated wire loads; "extracted" is the drawn second
 integrator's netlist from Magic with its capacitance. "CI" is the whole ``signoff run`` whose
@@ -108,8 +108,10 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - Excursions far beyond the ideal loop's (tt, +0.88 FS, +-1.0 V: x2 up to 6.0)
      - high
      - open: with clean decisions v2 still peaks 0.655 V at 0.92 FS (ss_hot, 1.62 V); 0.567 V at
-       0.88 FS; cause not found
-     - the R12 sweep at ss_hot, 1.62 V, 0.85-0.92 FS, both ranges (failure notes)
+       0.88 FS; cause not found. At ss_hot, +0.9 FS, +-0.5 V, a latch flip in the simulator (F2)
+       drives v2 to 1.448 V
+     - the R12 sweep at ss_hot, 1.62 V, 0.85-0.92 FS, both ranges (failure notes); row
+       swing_low_supply, CI
    * - R13
      - ff_cold runs converge badly (20 Newton iterations a point); a time-out decides whether rows
        are measured
@@ -159,3 +161,17 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - low
      - three to four words are discarded after a range change
      - not covered yet: the datasheet and the decimator come with the next milestone
+   * - F1
+     - At the crossings with R and C high the extracted second integrator's bandwidth at lowgain 2
+       is 21.3 MHz (ff) and 21.9 MHz (tt), against 25
+     - medium
+     - open, not mended; on the pending list
+     - ``make crossings`` (doc/crossings.md)
+   * - F2
+     - Under trapezoidal integration a node of the gain control's slave latch flips in the hold
+       phase with its gate off, and then the comparator's SR output flips with no clock edge (ss_hot,
+       +0.9 FS, +-0.5 V)
+     - high
+     - a simulator artifact: with gear integration the same 14.2 us shows neither flip; gear costs
+       1.5 times the iterations and is not in CI's decks yet (open)
+     - row swing_low_supply, CI; the 14.2 us reruns (failure notes)

@@ -77,66 +77,57 @@ From the CI run of 2026-12-23 (`bash .ci/run` on a fresh clone with an empty HOM
 | 1.62 V, 1% of FS beyond +-0.5 FS: cycles with the extra capacitor engaged since rst fell | at most 0 | 0 | cycles | ss_hot fsr=0 vdd=1.62 vin_fs=0.505 | 0 | 0 | met on the schematic |
 <!-- results end -->
 
-The table above is still that of the last whole run, before this milestone's changes. This
-milestone's whole run (`bash .ci/run` on a fresh clone of commit 828e1b6 with an empty HOME, 8
-cores, started 2026-12-23 17:30) did not finish within the session; what it had measured by
-18:30, with the extracted second integrator in every bench that holds it (every figure below is
-read from that run's own logs):
-
-| row | figure so far | where | status |
-|---|---|---|---|
-| ota1_ugbw, ota1_pm, cm1_pm | worst 59.0 MHz, 76.5 deg, 92.4 deg | ss_hot / ff_cold / ff_cold | met, schematic |
-| ota2_ugbw | worst 24.80 MHz (lowgain 2) | ss_hot | missed, extracted (24.97 at tt) |
-| ota2_pm, cm2_pm | worst 67.4 deg, 89.6 deg | tt lowgain 1, ff_cold lowgain 0 | met, extracted |
-| bias_startup | 99.9999-100.002 % | every corner, both ramps | met, schematic |
-| dc_error | worst 0.67 % FS | ff_cold, fsr 0, +0.9 FS (all 16 runs) | met |
-| swing_low_supply | -61.7 mV (v2 756 mV against a 694 mV edge) | ss_hot, fsr 1, +0.9 FS | missed |
-| half_scale_quiet | 1-2 engages (v2 up to 443 mV) | tt, 1.62 V, +-0.5 FS, from a separate `signoff sim` of those four runs | missed |
-| adapt_engages, power | 6-9 engages; 0.95 mW | tt | met |
-
-The 50 dB edges from the deck's DC sweep: +-946 mV at tt, +-694 mV at ss_hot 1.62 V.
-`mod_dc.decision_errors` (printed, not gated): 0 to 8 cycles a run with the decks' trtol 20.
+The second integrator drawn, on its own (`signoff run signoff/int2.toml`, 2026-12-23, commit
+d6141b9, the extracted block at every corner): DRC 0 in KLayout and Magic, LVS match, the layout
+fault caught; ota2_ugbw worst 26.82 MHz (tt, lowgain 2; 71.9 MHz greatest), ota2_pm worst
+66.4 deg (tt, lowgain 1).
 
 Waveform at typical on the extracted second integrator, from `signoff sim signoff/estam.toml
 mod_dc --corner tt --at vdd=1.8 --at fsr=0 --at vin_fs=0.9` run while designing on 2026-12-23
-with the accurate time-step options (chgtol 1e-15, default trtol; CI's decks keep trtol 20, see
-Run times); plot by `tools/plot_mod_dc.py`. v2 climbs past VH, the extra capacitor engages (gs
-high) and v2 drops to a third; it decays to VL, releases, and v2 steps back up threefold. The
-decoded value is the bits over the shaded settled window.
+with chgtol 1e-15 and the default trtol; plot by `tools/plot_mod_dc.py`. v2 climbs past VH, the
+extra capacitor engages (gs high) and v2 drops to a third; it decays to VL, releases, and v2
+steps back up threefold. The decoded value is the bits over the shaded settled window.
 
 ![+0.9 FS, +-0.5 V range](doc/img/mod_dc_tt_fsr0_pos.png)
+
+Outside CI:
+
+- Crossings of the ranges: [doc/crossings.md](doc/crossings.md) (`make crossings CROSS_J=2`,
+  2026-12-23): every block's rows and budgets hold at the six crossings except the extracted
+  integrator's bandwidth at lowgain 2 with R and C high (21.3 MHz at ff, 21.9 at tt, against 25).
+- Detector under 300 samples: see Open items.
 
 ## Open items
 
 `signoff/pending` (printed at the end of every CI run) lists what is not met or not built:
-ota2_ugbw on the extracted integrator at lowgain 2 (24.80 MHz against 25), swing_low_supply at
-ss_hot (-61.7 mV), half_scale_quiet at tt (1-2 engages), the model's SNDR and agreement rows, the decimator's rows, and the model, decimator, model fault,
-logic fault and datasheet. Open items of milestone 0.2 that no row holds:
+swing_low_supply at ss_hot, the crossings' bandwidth miss, the model's SNDR and agreement rows,
+the decimator's rows, and the model, decimator, model fault, logic fault and datasheet. Open
+items of milestone 0.2 that no row holds:
 
 | item | state |
 |---|---|
-| comparator decisions (R11) | in the simulator only: trtol 20 steps over the latch's regeneration; the accurate options (chgtol 1e-15, default trtol) gave 0 wrong decisions in the runs made but cost 2.7 times the run time, so CI keeps trtol 20 and prints `mod_dc.decision_errors` ungated; one accurate run at tt on the final cells still shows 3 such cycles |
+| comparator decisions (R11) | in the simulator only: trtol 20 alone steps over the latch's regeneration. The decks now add chgtol 1e-15 (1.4 times the iterations): 0 wrong decisions at tt in the runs made, 1 at 6.7 mV at ff_cold. `mod_dc.decision_errors` is printed, not gated |
+| latch flips under trapezoidal integration (F2) | at ss_hot, +0.9 FS, +-0.5 V a gain-control latch node and the comparator's SR output flip with no input; with gear neither flips; gear is not in CI's decks (1.5 times the iterations) |
 | excursions at 0.92 FS (R12) | v2 peaks 0.655 V at ss_hot, 1.62 V, with clean decisions (`doc/failures.md`); cause not found |
 | run time | budget 2 minutes a run at tt and 3 at every corner, CI 30 minutes: missed (Run times) |
-| detector under 300 samples (R16) | `make det300` not run to its end here; 19 of 30 samples at ss_hot, 105 C on the resized OTA: worst 191.8 mV, mean 251.9, sigma 18.5 (`signoff sim signoff/estam.toml det_mc --corner ss_hot --at temp=105`) |
-| crossings (part 4 of the milestone) | not done: `make crossings` (`tools/crossings.py`, `tools/crossings.toml`) stopped on its first start on a figure of int1_ac it could not read (`fud`, a range; mended since) and was not run again here, so there is no table yet |
 
 ## Run times
 
-Counts from ngspice's `rusage all`, one thread a run:
+Counts from ngspice's `rusage all`, one thread a run. Wall times were taken with other runs on
+the machine; compare the counts.
 
 | run | accepted / rejected points | Newton iterations | analysis time |
 |---|---|---|---|
-| mod_dc at tt, 240 cycles, trtol 20, probe out of the transient (schematic int2, before the last cell changes) | 23,135 / 694 | 128,017 | 159 s, four runs side by side |
-| the same with chgtol 1e-15 and the default trtol, extracted int2, final cells | 57,800 / 16,891 | 333,174 | 453 s, three runs side by side |
+| mod_dc at tt, 1.62 V, +0.5 FS, trtol 20 | 24,382 / 1,391 | 128,517 | 721 s, machine loaded |
+| the same with chgtol 1e-15 (CI's decks now) | 35,735 / 5,700 | 183,050 | 1,276 s, machine loaded |
+| the same at ff_cold | 32,926 / 4,815 | 201,368 | 929 s, machine loaded |
+| mod_dc at tt with chgtol 1e-15 and the default trtol | 57,800 / 16,891 | 333,174 | 453 s, three runs side by side |
 | 11 us at ff_cold (rst held), nfets of the logic at L = 0.15 um | 4,947 / 943 | 99,833 | 128 s wall |
 | the same at L = 0.18 um | 3,248 / 433 | 43,907 | 72 s wall |
-| the old deck (440 cycles, probe in the transient) at tt, 50 us | 11,024 / 357 | 61,295 | 75 s |
+| det_mc at ss_hot 105 C, window transient, 10 ns steps | 26,988 / 3 | 56,159 | 99 s (whole run 150 s) |
+| the same with 40 ns steps at most (now) | 8,247 / 10 | 18,476 | 40 s (whole run 110 s) |
 
-The whole CI of this milestone was not measured: its run started at 17:30 had finished 20 of
-the 56 modulator runs by 17:54 (eight side by side, about 9 minutes each with other work on the
-machine), so the whole run takes over an hour on 8 cores, against the 30-minute aim, and would
-not fit CI's 120 minutes on a 2-core machine. The last whole CI, before this milestone: 3745 s.
+The whole CI: see the results' run line.
 
 ## Use
 
@@ -151,7 +142,7 @@ Set-up, two commands:
     python3 -m pip install -r requirements.txt  # numpy, pytest, matplotlib, klayout
 
 The main job, the modulator on transistors at typical with a DC input of 0.9 FS in the +-0.5 V
-range (about 5 minutes); it prints the decoded value, the engage count, the decision-error count,
+range (several minutes on one core; counts under Run times); it prints the decoded value, the engage count, the decision-error count,
 the 50 dB edges, the swing margin and the supply power (`make run VIN_FS=-0.9 FSR=1` for another
 input):
 

@@ -176,6 +176,12 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   raised it past 1 kHz. Fix: a 1 Gohm hold in the AC runs of int1_ac and int2_ac (the bisection
   still trims it to the settled output CM): 94 deg there; ss_hot figures unchanged to 0.001 MHz.
 
+- **The extracted integrator's bandwidth at the crossings with R and C high** (`make crossings`,
+  doc/crossings.md): 21.3 MHz at ff and 21.9 MHz at tt, lowgain 2, against 25; 26.1-63.9 MHz at
+  the other four crossings. The lock's ss_hot, also with R and C high, gives 27.1 MHz; why tt
+  and ff at 27 C fall lower (the beta multiplier's current goes as 1/R^2, the load capacitors
+  grow) is not analysed. Open: not mended here; on the pending list.
+
 ## Modulator bench (benches/mod_dc.sp)
 
 - **The comparator "misdecided" in the running modulator (R11), in the simulator only.** With
@@ -208,6 +214,18 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   the iterations of trtol 20 alone. `decision_errors` is printed, not gated: one cycle at 6.7 mV
   at ff_cold remains, and the 2-minute run at tt is further off (each of these decks costs more
   than trtol 20 alone, which already took about 4 minutes).
+
+- **A latch flipped with no input at ss_hot, +0.9 FS, +-0.5 V (R12)** (`signoff sim
+  signoff/estam.toml mod_dc --corner ss_hot --at fsr=0 --at vin_fs=0.9`, trtol 20 and chgtol
+  1e-15): v2 peaked at 1.448 V against a 696 mV edge. A rerun to 14.2 us with the latch nodes
+  saved: in cycle 6, 60 ns after near rose in the hold phase, the gain control's slave node fes
+  fell to 0 V with its transmission gate off and its feedback gate on, so lg engaged 200 ns
+  early; 15 ns later the comparator's SR output q flipped with no clock edge, the DAC took the
+  wrong bit and x1 reached 2.7, after which the loop ran 50 cycles of ones. The same 14.2 us
+  with gear integration: lg rises at p1's fall, as designed, and q changes only at decisions.
+  So the flips are trapezoidal ringing on stiff latch nodes, not the circuit's. Open: gear costs
+  1.5 times the iterations of these decks and is not in CI yet; row swing_low_supply stays on
+  the pending list with this run's figure.
 
 - **The edge probe's transient cost time points in every run (R15).** Fix: two circuits in one
   deck: the modulator's feeds are `dc 0` (dead in the op and dc runs), the probe's have a
