@@ -135,9 +135,10 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
    * - R16
      - The detector margin holds only for 30 samples
      - high
-     - OTA resized: 50 dB edge +-693 mV at ss_hot (was +-612), edge sigma halved
-     - row detector_margin (30 samples, CI); ``make det300`` (300 samples) was not run to its end
-       here (README)
+     - OTA resized: 50 dB edge +-693 mV at ss_hot (was +-612, +-695 mV after the tail change),
+       edge sigma halved
+     - row detector_margin (30 samples, both temperatures, CI); ``make det300 DET_TEMPS=105``:
+       300 samples at 105 C, worst 192.2 mV, sigma 17.8 (the -40 C half not run)
    * - R17
      - A window from cycle 100 misses the start-up peaks
      - high

@@ -95,7 +95,11 @@ Outside CI:
 - Crossings of the ranges: [doc/crossings.md](doc/crossings.md) (`make crossings CROSS_J=2`,
   2026-12-23): every block's rows and budgets hold at the six crossings except the extracted
   integrator's bandwidth at lowgain 2 with R and C high (21.3 MHz at ff, 21.9 at tt, against 25).
-- Detector under 300 samples: see Open items.
+- Detector under 300 mismatch samples at ss_hot, 105 C (`make det300 DET_TEMPS=105 DET_J=4`,
+  2026-12-23, commit d6141b9's cells and det_mc): detector_margin worst 192.2 mV (sample 6; mean
+  256.0, sigma 17.8; none under 150), detector_hysteresis worst 326.8 mV: all 300 met. The
+  -40 C half of the target (`DET_TEMPS=-40,105`) was not run here, for time; CI's 30 samples run
+  at both temperatures.
 
 ## Open items
 
