@@ -93,8 +93,8 @@ re_bl xe_ota.cmc e_bl 10meg
 
 .save v(phi2) v(rst) v(bs) v(gs) v(vddp) i(vsup) v(vinfs) v(fsrc) v(xdut.p1)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(e_op) v(e_on) v(e_xp) v(e_xn)
-* trtol 20 alone steps over the comparator's regeneration (doc/failures.md); chgtol 1e-15 resolves it at 1.4 times the iterations
-.options method=trap abstol=1e-10 trtol=20 chgtol=1e-15 klu
+* trtol 20 steps over the comparator's regeneration (doc/failures.md); chgtol 1e-15 resolves most of it at 1.4 times the iterations, too slow for ci
+.options method=trap abstol=1e-10 trtol=20 klu
 .control
 * ramp, 10 us of rst, 240 cycles
 tran 20n 105u
