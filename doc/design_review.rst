@@ -99,9 +99,10 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        up to 35 mV)
      - high
      - the simulator's, not the circuit's: trtol 20 steps over the latch's regeneration (failure
-       notes, modulator bench); the decks now add chgtol 1e-15 to trtol 20 (1.4 times the
-       iterations): 0 wrong decisions at tt in the runs made, 1 at 6.7 mV at ff_cold; the count
-       is printed, not gated (open)
+       notes, modulator bench); chgtol 1e-15 added to trtol 20 gave 0 wrong decisions at tt in
+       the runs made and 1 at 6.7 mV at ff_cold, but at 1.4 times the iterations the whole CI was
+       on course for two hours, so CI's decks keep trtol 20 alone; the count is printed, not
+       gated (open)
      - ``mod_dc.decision_errors`` (every cycle from rst falling whose bit is not sign(v2 - Vos)
        while abs(v2 - Vos) >= 5 mV) in every modulator run; ``tests/test_measure.py``
    * - R12
@@ -174,5 +175,5 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        +0.9 FS, +-0.5 V)
      - high
      - a simulator artifact: with gear integration the same 14.2 us shows neither flip; gear costs
-       1.5 times the iterations and is not in CI's decks yet (open)
+       1.5 times the iterations and is not in CI's decks (open)
      - row swing_low_supply, CI; the 14.2 us reruns (failure notes)

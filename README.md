@@ -104,14 +104,14 @@ Outside CI:
 ## Open items
 
 `signoff/pending` (printed at the end of every CI run) lists what is not met or not built:
-swing_low_supply at ss_hot, the crossings' bandwidth miss, the model's SNDR and agreement rows,
+swing_low_supply at ss_hot, half_scale_quiet at tt, the crossings' bandwidth miss, the model's SNDR and agreement rows,
 the decimator's rows, and the model, decimator, model fault, logic fault and datasheet. Open
 items of milestone 0.2 that no row holds:
 
 | item | state |
 |---|---|
-| comparator decisions (R11) | in the simulator only: trtol 20 alone steps over the latch's regeneration. The decks now add chgtol 1e-15 (1.4 times the iterations): 0 wrong decisions at tt in the runs made, 1 at 6.7 mV at ff_cold. `mod_dc.decision_errors` is printed, not gated |
-| latch flips under trapezoidal integration (F2) | at ss_hot, +0.9 FS, +-0.5 V a gain-control latch node and the comparator's SR output flip with no input; with gear neither flips; gear is not in CI's decks (1.5 times the iterations) |
+| comparator decisions (R11) | in the simulator only: CI's trtol 20 steps over the latch's regeneration. chgtol 1e-15 added gave 0 wrong decisions at tt in the runs made (and 0 half-scale engages), 1 at 6.7 mV at ff_cold, but at 1.4 times the iterations the whole CI was on course for two hours, so it is not in CI's decks. `mod_dc.decision_errors` is printed, not gated |
+| latch flips under trapezoidal integration (F2) | with chgtol 1e-15, at ss_hot, +0.9 FS, +-0.5 V a gain-control latch node and the comparator's SR output flip with no input; with gear neither flips (1.5 times the iterations) |
 | excursions at 0.92 FS (R12) | v2 peaks 0.655 V at ss_hot, 1.62 V, with clean decisions (`doc/failures.md`); cause not found |
 | run time | budget 2 minutes a run at tt and 3 at every corner, CI 30 minutes: missed (Run times) |
 
@@ -122,8 +122,8 @@ the machine; compare the counts.
 
 | run | accepted / rejected points | Newton iterations | analysis time |
 |---|---|---|---|
-| mod_dc at tt, 1.62 V, +0.5 FS, trtol 20 | 24,382 / 1,391 | 128,517 | 721 s, machine loaded |
-| the same with chgtol 1e-15 (CI's decks now) | 35,735 / 5,700 | 183,050 | 1,276 s, machine loaded |
+| mod_dc at tt, 1.62 V, +0.5 FS, trtol 20 (CI's decks) | 24,382 / 1,391 | 128,517 | 721 s, machine loaded |
+| the same with chgtol 1e-15 (tried; not in CI) | 35,735 / 5,700 | 183,050 | 1,276 s, machine loaded |
 | the same at ff_cold | 32,926 / 4,815 | 201,368 | 929 s, machine loaded |
 | mod_dc at tt with chgtol 1e-15 and the default trtol | 57,800 / 16,891 | 333,174 | 453 s, three runs side by side |
 | 11 us at ff_cold (rst held), nfets of the logic at L = 0.15 um | 4,947 / 943 | 99,833 | 128 s wall |

@@ -210,22 +210,23 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   A breakpoint window must start at the phi1 edge itself: under trtol 20 the phase generator is
   stepped coarsely and p1 rises in one 445 ps step, before a window placed where p1 rises at
   fine steps (1.02 ns); and each breakpoint costs about four points, since ngspice restarts at a
-  tenth of the gap. The decks now take trtol 20 with chgtol 1e-15, the cheapest of these: 1.4 times
-  the iterations of trtol 20 alone. `decision_errors` is printed, not gated: one cycle at 6.7 mV
-  at ff_cold remains, and the 2-minute run at tt is further off (each of these decks costs more
-  than trtol 20 alone, which already took about 4 minutes).
+  tenth of the gap. trtol 20 with chgtol 1e-15 is the cheapest of these, 1.4 times the iterations
+  of trtol 20 alone, and still leaves one cycle at 6.7 mV at ff_cold. In a whole CI run it took
+  about 19 minutes a modulator run, eight side by side (8 of about 44 runs done after 30
+  minutes), on course for two hours against CI's 120-minute limit, so that run was stopped and
+  the decks went back to trtol 20 alone; `decision_errors` stays printed, not gated.
 
 - **A latch flipped with no input at ss_hot, +0.9 FS, +-0.5 V (R12)** (`signoff sim
   signoff/estam.toml mod_dc --corner ss_hot --at fsr=0 --at vin_fs=0.9`, trtol 20 and chgtol
-  1e-15): v2 peaked at 1.448 V against a 696 mV edge. A rerun to 14.2 us with the latch nodes
+  1e-15, a trial deck): v2 peaked at 1.448 V against a 696 mV edge. A rerun to 14.2 us with the latch nodes
   saved: in cycle 6, 60 ns after near rose in the hold phase, the gain control's slave node fes
   fell to 0 V with its transmission gate off and its feedback gate on, so lg engaged 200 ns
   early; 15 ns later the comparator's SR output q flipped with no clock edge, the DAC took the
   wrong bit and x1 reached 2.7, after which the loop ran 50 cycles of ones. The same 14.2 us
   with gear integration: lg rises at p1's fall, as designed, and q changes only at decisions.
-  So the flips are trapezoidal ringing on stiff latch nodes, not the circuit's. Open: gear costs
-  1.5 times the iterations of these decks and is not in CI yet; row swing_low_supply stays on
-  the pending list with this run's figure.
+  So the flips point to trapezoidal ringing on stiff latch nodes, not to the circuit. Open: gear
+  costs 1.5 times the iterations of that deck and is not in CI; row swing_low_supply stays on the
+  pending list.
 
 - **The edge probe's transient cost time points in every run (R15).** Fix: two circuits in one
   deck: the modulator's feeds are `dc 0` (dead in the op and dc runs), the probe's have a
