@@ -77,6 +77,28 @@ From the CI run of 2026-12-23 (`bash .ci/run` on a fresh clone with an empty HOM
 | 1.62 V, 1% of FS beyond +-0.5 FS: cycles with the extra capacitor engaged since rst fell | at most 0 | 0 | cycles | ss_hot fsr=0 vdd=1.62 vin_fs=0.505 | 0 | 0 | met on the schematic |
 <!-- results end -->
 
+The table above is that of an earlier whole run, before the drawn integrator. This milestone's
+whole CI (`bash .ci/run` on a fresh clone of commit 5a5c13f, the tree of 86c7941, empty HOME,
+8 cores, started 23:45) was stopped at 00:15, before its end, to free the cores for the checks
+below; what it had measured (read from its own logs):
+
+| row | figure so far | where | status |
+|---|---|---|---|
+| ota2_ugbw, ota2_pm, cm2_pm (extracted) | worst 26.82 MHz, 66.4 deg, 90.1 deg | tt lowgain 2 / tt lowgain 1 / ff_cold lowgain 0 | met, all 12 runs |
+| dc_error | worst 0.29 % FS | tt and ss_hot, 8 of 16 runs | met |
+| adapt_engages, power | 7-8 engages; 0.99 mW | tt | met |
+| swing at ss_hot (the dc_error runs, 1.62 V) | v2 peaks 454-509 mV against a 696 mV edge (margin 187 mV or more) | ss_hot, both ranges, +-0.9 FS | met |
+
+`mod_dc.decision_errors` in those runs: 2-7 a run (trtol 20).
+
+Checks of the rows that the pending list held, with CI's decks on the same tree
+(`signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.62 --at fsr=0,1 --at
+vin_fs=0.5,-0.5` and `--corner ff_cold --at vdd=1.62 --at fsr=0,1 --at vin_fs=0.9,-0.9`,
+2026-12-24): half_scale_quiet at tt 0 engages in all four runs (v2 peaks 313-327 mV, 5-13
+simulated misdecisions a run); swing at ff_cold, 1.62 V, margin 354-433 mV (edge 922 mV). With
+the ss_hot runs above, both rows are met where they were missed before, so they left the pending
+list; their runs at the other corners were not seen this session.
+
 The second integrator drawn, on its own (`signoff run signoff/int2.toml`, 2026-12-23, commit
 d6141b9, the extracted block at every corner): DRC 0 in KLayout and Magic, LVS match, the layout
 fault caught; ota2_ugbw worst 26.82 MHz (tt, lowgain 2; 71.9 MHz greatest), ota2_pm worst
@@ -84,7 +106,7 @@ fault caught; ota2_ugbw worst 26.82 MHz (tt, lowgain 2; 71.9 MHz greatest), ota2
 
 Waveform at typical on the extracted second integrator, from `signoff sim signoff/estam.toml
 mod_dc --corner tt --at vdd=1.8 --at fsr=0 --at vin_fs=0.9` run while designing on 2026-12-23
-with chgtol 1e-15 and the default trtol; plot by `tools/plot_mod_dc.py`. v2 climbs past VH, the
+with chgtol 1e-15 and the default trtol, before the OTA's tail change; plot by `tools/plot_mod_dc.py`. v2 climbs past VH, the
 extra capacitor engages (gs high) and v2 drops to a third; it decays to VL, releases, and v2
 steps back up threefold. The decoded value is the bits over the shaded settled window.
 
@@ -104,7 +126,7 @@ Outside CI:
 ## Open items
 
 `signoff/pending` (printed at the end of every CI run) lists what is not met or not built:
-swing_low_supply at ss_hot, half_scale_quiet at tt, the crossings' bandwidth miss, the model's SNDR and agreement rows,
+the crossings' bandwidth miss, the model's SNDR and agreement rows,
 the decimator's rows, and the model, decimator, model fault, logic fault and datasheet. Open
 items of milestone 0.2 that no row holds:
 
