@@ -110,7 +110,7 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - high
      - open: with clean decisions v2 still peaks 0.655 V at 0.92 FS (ss_hot, 1.62 V); 0.567 V at
        0.88 FS; cause not found. At ss_hot, +0.9 FS, +-0.5 V, a latch flip in the simulator (F2)
-       drives v2 to 1.448 V
+       drives v2 to 1.448 V with chgtol 1e-15; CI's decks give 475.5 mV there
      - the R12 sweep at ss_hot, 1.62 V, 0.85-0.92 FS, both ranges (failure notes); row
        swing_low_supply, CI
    * - R13
