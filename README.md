@@ -97,7 +97,9 @@ vin_fs=0.5,-0.5` and `--corner ff_cold --at vdd=1.62 --at fsr=0,1 --at vin_fs=0.
 2026-12-24): half_scale_quiet at tt 0 engages in all four runs (v2 peaks 313-327 mV, 5-13
 simulated misdecisions a run); swing at ff_cold, 1.62 V, margin 354-433 mV (edge 922 mV). With
 the ss_hot runs above, both rows are met where they were missed before, so they left the pending
-list; their runs at the other corners were not seen this session.
+list. half_scale_quiet at ss_cold and ff_cold, 1.62 V (`--corner ss_cold,ff_cold`, the same
+four inputs): 0 engages in all eight runs (v2 peaks 244-321 mV). Not seen this session: the
+half-scale runs at ss_hot and the swing runs at tt and ss_cold, 1.62 V.
 
 The second integrator drawn, on its own (`signoff run signoff/int2.toml`, 2026-12-23, commit
 d6141b9, the extracted block at every corner): DRC 0 in KLayout and Magic, LVS match, the layout
