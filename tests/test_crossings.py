@@ -66,6 +66,9 @@ def test_a_failed_run_is_a_miss_at_its_corner_only():
     assert "**run failed**" in ugbw and "| 27 |" in ugbw
     assert sum("at ss_cold_nom: run failed" in mm for mm in misses) == 3
     assert not any("tt_rc_low" in mm and "int2_ac" in mm for mm in misses)
+    # a deck bench's post script that failed is read the same way
+    r = x.parse("det_mc tt_rc_low: the post of bench det_mc exited with 1: error: no edge\n", "det_mc")
+    assert x.ERROR in r["tt_rc_low"]
 
 
 def test_corners_of_the_config():

@@ -31,7 +31,7 @@ BENCHES = [
 ]
 
 LINE = re.compile(r"^(\w+) (\w+)[^:]*: (.*)$")
-FAILED = "the command of bench "   # signoff sim's line for a run that exited with an error
+FAILED = re.compile(r"^the \w+ of bench \w+ exited with")   # signoff sim's line for a failed command, run or post
 ERROR = "error"
 
 
@@ -49,7 +49,7 @@ def parse(text, bench):
         if not m or m.group(1) != bench:
             continue
         body = m.group(3).strip()
-        if body.startswith(FAILED):
+        if FAILED.match(body):
             out[m.group(2)] = {ERROR: body}
             continue
         figs = {}
