@@ -146,8 +146,9 @@ the machine; compare the counts.
 
 | run | accepted / rejected points | Newton iterations | analysis time |
 |---|---|---|---|
-| mod_dc at tt, 1.62 V, +0.5 FS, trtol 20 (CI's decks) | 24,382 / 1,391 | 128,517 | 721 s, machine loaded |
-| the same with chgtol 1e-15 (tried; not in CI) | 35,735 / 5,700 | 183,050 | 1,276 s, machine loaded |
+| mod_dc at tt, 1.8 V, +0.9 FS, +-0.5 V, CI's decks (trtol 20), final tree, in the stopped whole CI of 5a5c13f | 23,889 / 681 | 125,606 | 642 s, eight runs side by side |
+| mod_dc at tt, 1.62 V, +0.5 FS, trtol 20, before the OTA's tail change | 24,382 / 1,391 | 128,517 | 721 s, machine loaded |
+| the same with chgtol 1e-15 (tried; not in CI), before the tail change | 35,735 / 5,700 | 183,050 | 1,276 s, machine loaded |
 | the same at ff_cold | 32,926 / 4,815 | 201,368 | 929 s, machine loaded |
 | mod_dc at tt with chgtol 1e-15 and the default trtol | 57,800 / 16,891 | 333,174 | 453 s, three runs side by side |
 | 11 us at ff_cold (rst held), nfets of the logic at L = 0.15 um | 4,947 / 943 | 99,833 | 128 s wall |
@@ -155,7 +156,9 @@ the machine; compare the counts.
 | det_mc at ss_hot 105 C, window transient, 10 ns steps | 26,988 / 3 | 56,159 | 99 s (whole run 150 s) |
 | the same with 40 ns steps at most (now) | 8,247 / 10 | 18,476 | 40 s (whole run 110 s) |
 
-The whole CI: see the results' run line.
+The whole CI of this milestone was not measured to its end: in the run stopped at 00:15 a
+modulator run took 9-13 minutes eight side by side, and CI holds about 56 of them, so it takes
+over an hour on 8 cores against the 30-minute aim. The last landed CI took 3589 s.
 
 ## Use
 
