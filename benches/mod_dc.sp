@@ -87,17 +87,19 @@ re_fn e_opb e_xn 1meg
 ve_dm e_ina e_inb dc 0
 re_ip e_ina e_xp 10k
 re_in e_inb e_xn 10k
-* fixture: cmfb control held through 10 mohm from a trimmed source
+* fixture: cmfb control held from a trimmed source; 1 kohm, as the off cmfb switches' leakage
+* through 10 mohm cost newton 60 iterations a point
 ve_bl e_bl 0 dc 0.7 pwl(0 0 1 0)
-re_bl xe_ota.cmc e_bl 10meg
+re_bl xe_ota.cmc e_bl 1k
 
 .save v(phi2) v(rst) v(bs) v(gs) v(vddp) i(vsup) v(vinfs) v(fsrc) v(xdut.p1)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(e_op) v(e_on) v(e_xp) v(e_xn)
-* trtol 20 steps over the comparator's regeneration (doc/failures.md); chgtol 1e-15 resolves most of it at 1.4 times the iterations, too slow for ci
-.options method=trap abstol=1e-10 trtol=20 klu
+* trtol 20 steps over the comparator's regeneration (doc/failures.md); xmu 0.4 damps trapezoidal
+* ringing, reltol 2e-3 and a 100 ns largest step cut newton iterations a quarter (doc/failures.md)
+.options method=trap xmu=0.4 reltol=2e-3 abstol=1e-10 trtol=20 klu
 .control
 * ramp, 10 us of rst, 240 cycles
-tran 20n 105u
+tran 20n 105u 0 100n
 rusage all
 if length(time) < 100
   echo "error: the transient stopped early"
@@ -117,7 +119,10 @@ let fsr = v(fsrc)
 set wr_singlescale
 set wr_vecnames
 wrdata mod_dc.dat phi2 rst bs gs p1 v1d v2d vddp isup vinfs fsr
-* edge probe: bisect the cmfb hold to an output common mode of vcm
+* edge probe: bisect the cmfb hold to an output common mode of vcm; the unpowered modulator
+* fails plain newton at every dc point, so go straight to gmin stepping; the default reltol, since
+* the edge is read from differences of microvolts at x
+option noopiter reltol=1e-3
 let vcmv = @ve_cm[dc]
 set vcms = "$&vcmv"
 let blo = 0

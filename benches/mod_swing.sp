@@ -51,9 +51,9 @@ xlgsn phi1n gsn 0 0 vddn vddn qgsn sky130_fd_sc_hd__dfxtp_1
 
 .save v(phi2a) v(rsta) v(vdda) v(gsa) v(gsn) v(bsa) v(bsn) v(xa.v2p) v(xa.v2n) v(xn.v2p) v(xn.v2n)
 * time-step control as in benches/mod_dc.sp
-.options method=trap abstol=1e-10 trtol=20 klu
+.options method=trap xmu=0.4 reltol=2e-3 abstol=1e-10 trtol=20 klu
 .control
-tran 20n 105u
+tran 20n 105u 0 100n
 if length(time) < 100
   echo "error: the transient stopped early"
   quit 1
