@@ -168,6 +168,30 @@ def decision_errors(v_held, bits, vos=0.0, band=0.005):
     return int(np.count_nonzero(clear & (np.sign(v) != b)))
 
 
+def step_fit(v, terms):
+    """Least-squares fit of a held integrator output's change from one cycle to the next:
+    v[n+1] - v[n] = sum of c_k x_k[n] over the named regressors `terms` (name -> n - 1
+    values, one for each step). Returns (coefficients by name, rms residual). The residual of a
+    charge-conserving run is its integration error; the coefficients are the integrator's
+    own. Fails on non-finite values, unequal lengths, fewer steps than three a coefficient,
+    or regressors that do not fix the coefficients."""
+    v = np.asarray(v, float)
+    steps = np.diff(v)
+    names = list(terms)
+    x = np.column_stack([np.asarray(terms[k], float) for k in names]) if names else None
+    if x is None or x.shape[0] != steps.size:
+        raise MeasureError("step_fit: need one value of each regressor a step")
+    if steps.size < 3 * len(names):
+        raise MeasureError(f"step_fit: {steps.size} steps for {len(names)} coefficients")
+    if not (np.all(np.isfinite(steps)) and np.all(np.isfinite(x))):
+        raise MeasureError("step_fit: non-finite values")
+    if np.linalg.matrix_rank(x) < len(names):
+        raise MeasureError("step_fit: the regressors do not fix the coefficients")
+    c, *_ = np.linalg.lstsq(x, steps, rcond=None)
+    rms = float(np.sqrt(np.mean((steps - x @ c) ** 2)))
+    return dict(zip(names, map(float, c))), rms
+
+
 def last_before(events, times):
     """For each of `times`, the latest of `events` before it; fails where there is none."""
     ev = np.sort(np.asarray(events, float))
