@@ -24,10 +24,18 @@ layout: build/gds/int2.gds
 build/gds/int2.gds: layout/int2.py
 	$(KLAYOUT_PY) layout/int2.py $@
 
-# every configuration, whole; a FAIL or ERROR verdict stops make
+# every configuration, whole, side by side (the small ones on two cores, since the modulator's
+# last runs leave cores idle); each log is printed whole at the end; a FAIL or ERROR verdict fails
+SMALL_J ?= 2
+MAIN_CONFIG := signoff/estam.toml
 signoff: layout
-	@set -e; for c in $(CONFIGS); do echo "=== signoff run $$c"; signoff run $$c; done
-	@$(MAKE) --no-print-directory pending
+	@mkdir -p build/logs; rm -f build/logs/*.rc
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "=== signoff run $$c (log build/logs/$$n.log)"; \
+	  j=$$(if [ $$c = $(MAIN_CONFIG) ]; then nproc; else echo $(SMALL_J); fi); \
+	  ( signoff run -j $$j $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & done; wait; \
+	  status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "=== signoff run $$c"; cat build/logs/$$n.log; \
+	  test "$$(cat build/logs/$$n.rc 2>/dev/null)" = 0 || { echo "=== signoff run $$c exited $$(cat build/logs/$$n.rc 2>/dev/null || echo without a status)"; status=1; }; done; \
+	  $(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "=== signoff/pending (what is not met or not built yet)"; cat signoff/pending

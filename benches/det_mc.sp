@@ -53,13 +53,13 @@ xload near 0 0 vdd vdd lgx lgbx rtnx rtnbx gsx vdd 0 gainctl
 * out: off, it only leaks, and with it Newton failed at most DC sweep points; without it, and
 * with the 10 uA fixture in place of the bias cell, the edges agree with ota_edge's transient
 * probe (which has it) within 4.5 mV at tt, ss_hot and ss_cold.
-* Method: (a) after the window's transient, in which this section sits static, a 15.7 us
-* transient of 40 clocks settles the SC CMFB; the CMFB control xc_ota.cmc and the output CM are
+* Method: (a) after the window's transient, in which this section sits static, a 7.9 us
+* transient of 20 clocks settles the SC CMFB; the CMFB control xc_ota.cmc and the output CM are
 * read from its last two clocks. (b) Static, hold phase p1: cmc is held through a 10 Mohm bleed
 * from a bench source trimmed by bisection so that the operating point has the transient's
 * output CM (CM gain from cmc to the outputs about 60 dB), as benches/int2_ac.sp does. (c) A DC
 * sweep of the floating source vd moves vo = v(outp) - v(outn) = 100 vd (plus 101 x the sample's
-* input offset) over about -1.8 to +1.8 V in 10 mV steps, past both edges; vo, vx = v(inp) -
+* input offset) over about -1.8 to +1.8 V in 20 mV steps, past both edges; vo, vx = v(inp) -
 * v(inn) and the output CM go to det_mc.dat, and estam.measure.gain_edges finds where the
 * incremental gain d(vo)/d(vx) falls to 50 dB (4 mV steps move the edges by 0.3 mV).
 * Bench fixtures, not part of the circuit:
@@ -80,11 +80,11 @@ xc_bias c_ib1 c_ib2 c_ibd c_ibc c_vdd 0 bias
 vc_ibm c_ib2 c_ib dc 0
 * clocks p1, p2 and complements from bench sources through 200 ohm, 1 ns edges (the p1d/p2d
 * switches share them): held in the hold phase p1 (p1 high, p2 low), except in the CMFB transient,
-* where .control sets 40 clocks (p1 written as low-going pulses, so that it stays high after them)
-vc_p1 c_p1s 0 dc {vdd} pulse({vdd} {vdd} 186n 1n 1n 203.625n 390.625n 40)
-vc_p1b c_p1bs 0 dc 0 pulse(0 0 186n 1n 1n 203.625n 390.625n 40)
-vc_p2 c_p2s 0 dc 0 pulse(0 0 195.3125n 1n 1n 185n 390.625n 40)
-vc_p2b c_p2bs 0 dc {vdd} pulse({vdd} {vdd} 195.3125n 1n 1n 185n 390.625n 40)
+* where .control sets 20 clocks (p1 written as low-going pulses, so that it stays high after them)
+vc_p1 c_p1s 0 dc {vdd} pulse({vdd} {vdd} 186n 1n 1n 203.625n 390.625n 20)
+vc_p1b c_p1bs 0 dc 0 pulse(0 0 186n 1n 1n 203.625n 390.625n 20)
+vc_p2 c_p2s 0 dc 0 pulse(0 0 195.3125n 1n 1n 185n 390.625n 20)
+vc_p2b c_p2bs 0 dc {vdd} pulse({vdd} {vdd} 195.3125n 1n 1n 185n 390.625n 20)
 rc_p1 c_p1s c_p1 200
 rc_p1b c_p1bs c_p1b 200
 rc_p2 c_p2s c_p2 200
@@ -124,8 +124,8 @@ vc_bl c_bl 0 0.7
 rc_bl xc_ota.cmc c_bl 10meg
 .save v(near) v(v2p) v(v2n) v(vdd) i(vsup) i(vrp) v(xc_ota.cmc) v(c_op) v(c_on) v(c_xp) v(c_xn) i(vc_ibm)
 .control
-* 40 ns steps at most: 0.4 mV of ramp a step; levels within 0.6 mV of 10 ns steps
-tran 10n 253u 0 40n
+* 80 ns steps at most: 0.8 mV of ramp a step; levels within 1.1 mV of 40 ns steps, 1.7 of 10 ns
+tran 10n 253u 0 80n
 * uniform 10 ns grid: levels are read by index, so that no intermediate value is printed
 linearize v(near) v(v2p) v(v2n) v(vdd) vsup#branch vrp#branch
 let dt = 10e-9
@@ -205,20 +205,20 @@ set vhp = "$&vh_pos_mv"
 set vhn = "$&vh_neg_mv"
 let vsv = @vsupc[dc]
 set vs = "$&vsv"
-* (a) 40 clocks settle the SC CMFB, cmc free (bleed open); read its last two clocks (14.84-15.63 us,
-* indices 1484-1562 of a 10 ns grid) against the two before
+* (a) 20 clocks settle the SC CMFB, cmc free (bleed open); read its last two clocks (7.03-7.81 us,
+* indices 703-781 of a 10 ns grid) against the two before
 alter rc_bl = 1e15
-alter @vc_p1[pulse] = [ $vs 0 186n 1n 1n 203.625n 390.625n 40 ]
-alter @vc_p1b[pulse] = [ 0 $vs 186n 1n 1n 203.625n 390.625n 40 ]
-alter @vc_p2[pulse] = [ 0 $vs 195.3125n 1n 1n 185n 390.625n 40 ]
-alter @vc_p2b[pulse] = [ $vs 0 195.3125n 1n 1n 185n 390.625n 40 ]
-tran 10n 15.7u
+alter @vc_p1[pulse] = [ $vs 0 186n 1n 1n 203.625n 390.625n 20 ]
+alter @vc_p1b[pulse] = [ 0 $vs 186n 1n 1n 203.625n 390.625n 20 ]
+alter @vc_p2[pulse] = [ 0 $vs 195.3125n 1n 1n 185n 390.625n 20 ]
+alter @vc_p2b[pulse] = [ $vs 0 195.3125n 1n 1n 185n 390.625n 20 ]
+tran 10n 7.9u
 linearize v(xc_ota.cmc) v(c_op) v(c_on)
 let cmcv = v(xc_ota.cmc)
 let vocv = (v(c_op) + v(c_on))/2
-let cmcset = mean(cmcv[1484,1562])
-let cmcprev = mean(cmcv[1406,1484])
-let vocset = mean(vocv[1484,1562])
+let cmcset = mean(cmcv[703,781])
+let cmcprev = mean(cmcv[625,703])
+let vocset = mean(vocv[703,781])
 let dcmc = abs(cmcset - cmcprev)
 if dcmc gt 0.5e-3
   echo "det_mc: the OTA's CMFB control moved" $&dcmc "V over the last clocks: not settled"
@@ -265,8 +265,8 @@ if vocerr gt 5e-3
 end
 let ibua = i(vc_ibm)*1e6
 echo "info: OTA ib" $&ibua "uA; settled cmc" $cmcs "V (moved" $dcmcs "V in the last clocks), output CM" $vocs "V; DC bleed source" $bm "V, output CM error" $&vocerr "V"
-* (c) the sweep: vo = 100 vd plus 101 x the sample's offset, 10 mV steps, past both edges
-dc vc_dm -18m 18m 100u
+* (c) the sweep: vo = 100 vd plus 101 x the sample's offset, 20 mV steps, past both edges
+dc vc_dm -18m 18m 200u
 let vo = v(c_op) - v(c_on)
 let vx = v(c_xp) - v(c_xn)
 let voc = (v(c_op) + v(c_on))/2

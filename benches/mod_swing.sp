@@ -1,8 +1,5 @@
 mod_swing: peak second-integrator swing at full scale, with adaptation and without
-* Stretch row swing_reduction. Two modulators in one run, fed from the same bench sources:
-* xa adapts (adapt_en = 1), xn holds the extra capacitor out (adapt_en = 0). Condition fsr, vin_fs.
-* estam/mod_swing.py compares the peaks of v2 over the settled window (cycles 100 to 228), and
-* counts the cycles whose bits differ between the two (the adaptation is meant to change no bit).
+* two modulators on the same feeds: xa adapts, xn holds the extra capacitor out
 .include $ROOT/cells/int1.spice
 .include $ROOT/cells/window.spice
 .include $ROOT/cells/estam.spice

@@ -236,6 +236,50 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
 - **The DC sweep took 80 s.** The unpowered modulator is still evaluated at every sweep point
   (170 Newton iterations a point; rshunt and Sparse did not help). Fix: 20 mV steps to +-1.5 V,
   151 points.
+- **The edge probe's DC runs still cost a sixth of a modulator run** (134 s of 827 at tt, eight
+  side by side). Two causes, found on the probe's deck with the transient taken out: the CMFB
+  hold through 10 Mohm made Newton take about 64 iterations at every DC point, even from the
+  last point's solution (the off CMFB switches' leakage through it; 1 ohm or 1 kohm: 17), and
+  the unpowered modulator failed plain Newton at every point and fell back to gmin stepping
+  (175 times a run). Fix: the hold through 1 kohm (the trim puts the output common mode at VCM
+  whatever the resistance), and `option noopiter` before the probe's runs, straight to gmin
+  stepping: 28,198 -> 8,367 iterations, 138 -> 37 s, edges equal within 0.001 mV. Tried and not
+  used: rshunt removed the gmin stepping only at exactly 1e12 (not 1e11, 1e13 or 2e12), which is
+  not understood; gmin 1e-10 did nothing.
+- **The whole CI ran past CI's 120-minute limit** (the submission of 687f310). CI holds 56
+  modulator runs: dc_error, swing_low_supply and half_scale_quiet at four corners each and
+  half_scale_offset at two, four inputs each; at ss_hot and ss_cold signoff runs dc_error's and
+  swing_low_supply's inputs twice, since one row names vdd = 1.62 and the other takes the
+  corner's, though the circuits are the same. Each run took 11-14 minutes eight side by side.
+  Fixes: the probe's DC runs above and the time-step options below.
+- **Time-step options, compared by the first integrator's steps.** A faster option must keep
+  the charge that each step moves: `python3 -m estam.steps` fits v1[n+1] - v1[n] to the bit, the
+  input and v1 and prints the fit's rms residual and the input that the steps show. 40 us runs
+  (rst held for 10 us, then 74 cycles) of the mod_dc deck as `signoff sim` writes it, at tt,
+  1.62 V, +0.5 FS, +-0.5 V, and at ff_cold, +0.9 FS; counts from `rusage all`:
+
+  | options | accepted / rejected points | Newton iterations | v1 step residual | input seen (FS) |
+  |---|---|---|---|---|
+  | trtol 20 (before) | 9,220 / 556 | 48,838 | 5.7 uV | 0.50037 |
+  | xmu 0.4 | 8,761 / 364 | 42,927 | 1.1 uV | 0.50037 |
+  | xmu 0.4, largest step 100 ns | 7,903 / 367 | 41,441 | 1.1 uV | 0.50037 |
+  | xmu 0.4, 100 ns, reltol 2e-3 (now) | 6,726 / 87 | 35,818 | 1.5 uV | 0.50037 |
+  | xmu 0.4, 100 ns, trtol 50 | 6,596 / 52 | 36,766 | 1.8 uV | 0.50037 |
+  | xmu 0.4, 100 ns, reltol 2e-3, trtol 50 | 6,039 / 82 | 34,273 | 3.2 uV | 0.50043 |
+  | device bypass | 9,212 / 544 | 48,747 | 145 uV | 0.49846 |
+  | clocks as functions of time (no breakpoints), trtol 20 | 3,078 / 737 | 29,763 | 14.3 mV | 0.49724 |
+  | the same with xmu 0.4, trtol 7 | 3,582 / 1,115 | 28,265 | 35.8 mV | 0.48372 |
+  | ff_cold: trtol 20 (before) | 9,478 / 619 | 58,149 | 26.2 uV | 0.90078 |
+  | ff_cold: now | 6,966 / 102 | 47,819 | 2.7 uV | 0.90082 |
+
+  The pulse sources' eight corners a cycle restart the step at a tenth of the gap (about 70 % of
+  the points sit in those clusters), so written as functions of time the clocks cost a third of
+  the points; but with nothing to place steps at the edges, a step spans a whole edge and the
+  run is wrong (a whole run at tt, +0.5 FS: decoded 0.549, 32 wrong decisions, 10 engages at
+  half scale). xmu 0.4 (trapezoidal integration blended a fifth towards backward Euler) damps the
+  ringing after each edge and cuts the rejected points; reltol 2e-3 and the 100 ns step cut the
+  points between edges. Bypass skips devices whose voltages moved less than the tolerances and
+  shifts the input seen by 0.2 % FS: not used.
 - **Excursions beyond the ideal loop's remain with clean decisions (R12).** Scratch runs at
   ss_hot, 1.62 V, with the accurate time-step options (0 wrong decisions in each), 240 cycles,
   peaks over every cycle after rst falls, on the OTA before its resize (edge about 0.6 V):
