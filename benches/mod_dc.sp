@@ -38,9 +38,10 @@ vfsrc fsrc 0 {fsr}
 rfsrc fsrc 0 1meg
 
 xdut inp inn vrefp vrefn vcm phi1 phi2 rst fsr adapt_en bs gs vddp 0 estam
-* decimator's first register
-xlbs phi1 bs 0 0 vddp vddp qbs sky130_fd_sc_hd__dfxtp_1
-xlgs phi1 gs 0 0 vddp vddp qgs sky130_fd_sc_hd__dfxtp_1
+* decimator's first register, clock held low: the master latch transparent, the heavier of its two
+* input loads; clocked, it cost a quarter of the newton iterations at ff_cold, 1.98 V
+xlbs 0 bs 0 0 vddp vddp qbs sky130_fd_sc_hd__dfxtp_1
+xlgs 0 gs 0 0 vddp vddp qgs sky130_fd_sc_hd__dfxtp_1
 
 * edge probe: the second integrator's OTA in its integrator, held in the hold phase p1, as in
 * benches/det_mc.sp; swept in DC after the transient
@@ -94,12 +95,11 @@ re_bl xe_ota.cmc e_bl 1k
 
 .save v(phi2) v(rst) v(bs) v(gs) v(vddp) i(vsup) v(vinfs) v(fsrc) v(xdut.p1)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(e_op) v(e_on) v(e_xp) v(e_xn)
-* trtol 20 steps over the comparator's regeneration (doc/failures.md); xmu 0.4 damps trapezoidal
-* ringing, reltol 2e-3 and a 100 ns largest step cut newton iterations a quarter (doc/failures.md)
-.options method=trap xmu=0.4 reltol=2e-3 abstol=1e-10 trtol=20 klu
+* trtol 20 steps over the comparator's regeneration; xmu 0.4 damps trapezoidal ringing (doc/failures.md)
+.options method=trap xmu=0.4 abstol=1e-10 trtol=20 klu
 .control
 * ramp, 10 us of rst, 240 cycles
-tran 20n 105u 0 100n
+tran 20n 105u
 rusage all
 if length(time) < 100
   echo "error: the transient stopped early"

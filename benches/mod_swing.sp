@@ -41,16 +41,17 @@ raenn aenn 0 200
 
 xa inpa inna vrefpa vrefna vcma phi1a phi2a rsta fsra aen bsa gsa vdda 0 estam
 xn inpn innn vrefpn vrefnn vcmn phi1n phi2n rstn fsrn aenn bsn gsn vddn 0 estam
-xlbsa phi1a bsa 0 0 vdda vdda qbsa sky130_fd_sc_hd__dfxtp_1
-xlgsa phi1a gsa 0 0 vdda vdda qgsa sky130_fd_sc_hd__dfxtp_1
-xlbsn phi1n bsn 0 0 vddn vddn qbsn sky130_fd_sc_hd__dfxtp_1
-xlgsn phi1n gsn 0 0 vddn vddn qgsn sky130_fd_sc_hd__dfxtp_1
+* decimator's first registers, clocks held low as in benches/mod_dc.sp
+xlbsa 0 bsa 0 0 vdda vdda qbsa sky130_fd_sc_hd__dfxtp_1
+xlgsa 0 gsa 0 0 vdda vdda qgsa sky130_fd_sc_hd__dfxtp_1
+xlbsn 0 bsn 0 0 vddn vddn qbsn sky130_fd_sc_hd__dfxtp_1
+xlgsn 0 gsn 0 0 vddn vddn qgsn sky130_fd_sc_hd__dfxtp_1
 
 .save v(phi2a) v(rsta) v(vdda) v(gsa) v(gsn) v(bsa) v(bsn) v(xa.v2p) v(xa.v2n) v(xn.v2p) v(xn.v2n)
 * time-step control as in benches/mod_dc.sp
-.options method=trap xmu=0.4 reltol=2e-3 abstol=1e-10 trtol=20 klu
+.options method=trap xmu=0.4 abstol=1e-10 trtol=20 klu
 .control
-tran 20n 105u 0 100n
+tran 20n 105u
 if length(time) < 100
   echo "error: the transient stopped early"
   quit 1

@@ -2,7 +2,7 @@ Design review
 =============
 
 Each finding of the plan's review (R0-R10), of the second review of the plan (cases 1-3) and of
-the review of the first transistor modulator (R11-R20), and of the project's own runs (F1-F2), with its severity, the fix or the reason
+the review of the first transistor modulator (R11-R20), and of the project's own runs (F1-F3), with its severity, the fix or the reason
 for none, and the test or run here that covers it. "Schematic" is the kit's transistors, MIM
 capacitors and poly resistors with estimated wire loads; "extracted" is the drawn second
 integrator's netlist from Magic with its capacitance. "CI" is the whole ``signoff run`` whose
@@ -119,8 +119,10 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - high
      - cause found: the kit's nfet_01v8 at L = 0.15 um in the ff corner at -40 C; the logic's
        nfets moved to L = 0.18 um (iterations of an 11 us run at ff_cold 99,833 -> 43,907); the
-       time-out is 30 minutes, a safety net; the 3-minute budget is still missed (about 9
-       minutes)
+       time-out is a safety net (60 minutes); xmu 0.4 cut the iterations by 13 % (F3). Still
+       open: at ff_cold, 1.98 V, 13.5-16 iterations a point remain (the bench's kit flip-flops
+       about a fifth of them; pfets of the logic at L = 0.18 um did not help), a run there takes
+       about 33 minutes eight side by side against the 3-minute budget
      - run statistics in the README; every ff_cold row measured in CI
    * - R14
      - The settled window wastes 200 cycles
@@ -131,7 +133,10 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - The 50 dB edge probe costs time points in every run
      - low
      - the probe is dead in the transient (its sources' transient value is 0) and swept in DC
-       after it, in the same deck at the same corner (edges within 2 mV of a 10 mV-step sweep)
+       after it, in the same deck at the same corner (edges within 2 mV of a 10 mV-step sweep);
+       its CMFB hold through 1 kohm and straight gmin stepping cut its DC runs from 138 to 37 s
+       (edges within 0.001 mV). Its 79 dead transistors still cost about 9 % of every transient
+       point; a second deck would remove that, against this fix's "same deck" (open)
      - every mod_dc run (``edge_neg_mv``, ``edge_pos_mv``)
    * - R16
      - The detector margin holds only for 30 samples
@@ -175,5 +180,17 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        +0.9 FS, +-0.5 V)
      - high
      - a simulator artifact: with gear integration the same 14.2 us shows neither flip; gear costs
-       1.5 times the iterations and is not in CI's decks (open)
-     - row swing_low_supply, CI; the 14.2 us reruns (failure notes)
+       1.5 times the iterations and is not in CI's decks (open). Seen again with reltol 2e-3 (tt,
+       1.62 V, -0.9 FS: q and qb of the comparator's SR latch swap in one step with both inputs
+       inactive); the decks keep the default reltol
+     - row swing_low_supply, CI; the 14.2 us and 20.5 us reruns (failure notes)
+   * - F3
+     - The whole CI ran past CI's 120-minute limit: 56 modulator runs of 11-14 minutes eight side
+       by side (33 at ff_cold, 1.98 V), and signoff runs dc_error's and swing_low_supply's inputs
+       twice at ss_hot and ss_cold
+     - high
+     - xmu 0.4 in the modulator decks (13 % fewer iterations, steps as consistent, by
+       ``estam.steps``); the probe's DC runs 3.7 times cheaper; det_mc 44 % cheaper; the two
+       configurations side by side. Open: the 30-minute budget; options that cut more (bypass,
+       clocks without breakpoints, reltol 2e-3) change the results (failure notes)
+     - README, Run times; ``tests/test_steps.py``

@@ -256,22 +256,31 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   the charge that each step moves: `python3 -m estam.steps` fits v1[n+1] - v1[n] to the bit, the
   input and v1 and prints the fit's rms residual and the input that the steps show. 40 us runs
   (rst held for 10 us, then 74 cycles) of the mod_dc deck as `signoff sim` writes it, at tt,
-  1.62 V, +0.5 FS, +-0.5 V, and at ff_cold, +0.9 FS; counts from `rusage all`:
+  1.62 V, +0.5 FS, +-0.5 V, and at ff_cold, 1.62 V, +0.9 FS; counts from `rusage all`:
 
   | options | accepted / rejected points | Newton iterations | v1 step residual | input seen (FS) |
   |---|---|---|---|---|
   | trtol 20 (before) | 9,220 / 556 | 48,838 | 5.7 uV | 0.50037 |
-  | xmu 0.4 | 8,761 / 364 | 42,927 | 1.1 uV | 0.50037 |
+  | xmu 0.4 (now) | 8,761 / 364 | 42,927 | 1.1 uV | 0.50037 |
   | xmu 0.4, largest step 100 ns | 7,903 / 367 | 41,441 | 1.1 uV | 0.50037 |
-  | xmu 0.4, 100 ns, reltol 2e-3 (now) | 6,726 / 87 | 35,818 | 1.5 uV | 0.50037 |
+  | xmu 0.4, 100 ns, reltol 2e-3 (tried; see below) | 6,726 / 87 | 35,818 | 1.5 uV | 0.50037 |
   | xmu 0.4, 100 ns, trtol 50 | 6,596 / 52 | 36,766 | 1.8 uV | 0.50037 |
   | xmu 0.4, 100 ns, reltol 2e-3, trtol 50 | 6,039 / 82 | 34,273 | 3.2 uV | 0.50043 |
   | device bypass | 9,212 / 544 | 48,747 | 145 uV | 0.49846 |
   | clocks as functions of time (no breakpoints), trtol 20 | 3,078 / 737 | 29,763 | 14.3 mV | 0.49724 |
   | the same with xmu 0.4, trtol 7 | 3,582 / 1,115 | 28,265 | 35.8 mV | 0.48372 |
   | ff_cold: trtol 20 (before) | 9,478 / 619 | 58,149 | 26.2 uV | 0.90078 |
-  | ff_cold: now | 6,966 / 102 | 47,819 | 2.7 uV | 0.90082 |
+  | ff_cold: xmu 0.4, 100 ns, reltol 2e-3 | 6,966 / 102 | 47,819 | 2.7 uV | 0.90082 |
 
+  A whole CI run with reltol 2e-3 and the 100 ns step (fresh clone of 8cf26df's deck options,
+  stopped after 16 of its 56 modulator runs) showed what the step fit does not: at tt, 1.62 V,
+  -0.9 FS, +-0.5 V the bit came out +1 with v2 held at -456 mV (cycle 23), and the loop then ran
+  40 cycles of -1, v2 reaching 988 mV against an 818 mV edge. Saved at the comparator, the SR
+  latch's q and qb swapped in one 0.8 ns step as p1 fell, while both of its inputs were
+  inactive (1.62 V): the NAND pair cannot do that, so Newton took the other state of the
+  bistable pair under the looser reltol. The same 20.5 us with xmu 0.4 alone, and with the old
+  options, keeps the bit at -1 there. So the decks keep the default reltol and the print step
+  as the largest step; xmu 0.4 stays (iterations 128,548 -> 112,048 on a whole tt run).
   The pulse sources' eight corners a cycle restart the step at a tenth of the gap (about 70 % of
   the points sit in those clusters), so written as functions of time the clocks cost a third of
   the points; but with nothing to place steps at the edges, a step spans a whole edge and the
