@@ -119,10 +119,10 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - high
      - cause found: the kit's nfet_01v8 at L = 0.15 um in the ff corner at -40 C; the logic's
        nfets moved to L = 0.18 um (iterations of an 11 us run at ff_cold 99,833 -> 43,907); the
-       time-out is a safety net (60 minutes); xmu 0.4 cut the iterations by 13 % (F3). Still
-       open: at ff_cold, 1.98 V, 13.5-16 iterations a point remain (the bench's kit flip-flops
-       about a fifth of them; pfets of the logic at L = 0.18 um did not help), a run there takes
-       about 33 minutes eight side by side against the 3-minute budget
+       time-out is a safety net (60 minutes); xmu 0.4 cut the iterations by 13 % (F3); the bench's
+       kit flip-flops have their clocks held low (a quarter of the iterations at ff_cold, 1.98 V;
+       pfets of the logic at L = 0.18 um did not help). Still open: about 10 iterations a point
+       at ff_cold, 1.98 V, against the 3-minute budget
      - run statistics in the README; every ff_cold row measured in CI
    * - R14
      - The settled window wastes 200 cycles

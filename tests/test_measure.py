@@ -182,18 +182,12 @@ def test_read_wrdata_fails_on_bad_files(tmp_path):
         m.read_wrdata(str(tmp_path / "missing.dat"), ["a"])
     with pytest.raises(m.MeasureError):
         m.read_wrdata(str(good), ["c"])
-    bad = tmp_path / "bad.dat"
-    bad.write_text("time a\n0 1\n1 x\n2 3\n")
-    with pytest.raises(m.MeasureError):
-        m.read_wrdata(str(bad), ["a"])
-    short = tmp_path / "short.dat"
-    short.write_text("time a\n0 1\n1\n2 3\n")
-    with pytest.raises(m.MeasureError):
-        m.read_wrdata(str(short), ["a"])
-    nan = tmp_path / "nan.dat"
-    nan.write_text("time a\n0 1\n1 nan\n2 3\n")
-    with pytest.raises(m.MeasureError):
-        m.read_wrdata(str(nan), ["a"])
+    for name, text in [("bad", "time a\n0 1\n1 x\n2 3\n"), ("short", "time a\n0 1\n1\n2 3\n"),
+                       ("nan", "time a\n0 1\n1 nan\n2 3\n")]:
+        f = tmp_path / f"{name}.dat"
+        f.write_text(text)
+        with pytest.raises(m.MeasureError):
+            m.read_wrdata(str(f), ["a"])
 
 
 # --- the modulator bench's post-processing on synthetic records -------------------------

@@ -195,7 +195,7 @@ into `doc/crossings.md`).
 | `cells/` | one block a file, hand-written SPICE: `ota`, `int1`, `int2`, `schmitt`, `window`, `comparator`, `gainctl`, `phases`, `bias`, `tg` (lvt switch), `inv`, and the top `estam` |
 | `layout/` | `int2.py` draws the second integrator with klayout.db; `plot_int2.py` makes its picture |
 | `benches/` | plain ngspice decks: `int1_ac`, `bias_start`, `mod_dc` (the modulator at a DC input, with its 50 dB edge sweep), `mod_swing` (adaptive against fixed gain), `det_mc` (detector under mismatch); `int2_ac.sp` is the template of the command bench `estam.int2_ac`; `comp_tb`, `phases_tb`, `gainctl_tb`, `ota_edge` are block benches without rows |
-| `estam/` | the measurement code (decoding, decisions, edges, margins, power) and the stability bench of the drawn integrator; tests in `tests/` |
+| `estam/` | the measurement code (decoding, decisions, edges, margins, power, the step fit of `estam.steps` that compares time-step options) and the stability bench of the drawn integrator; tests in `tests/` |
 | `signoff/` | `estam.toml` (cells, benches, the project's own row, the planted faults), `int2.toml` (the drawn integrator: DRC, LVS, its rows extracted, the layout fault), the locked limits files, and `pending` |
 | `tests/faults/` | planted faults, patches applied to a copy by signoff |
 | `tools/` | set-up, the README's results table, the waveform plot, the crossings run |

@@ -246,6 +246,15 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   stepping: 28,198 -> 8,367 iterations, 138 -> 37 s, edges equal within 0.001 mV. Tried and not
   used: rshunt removed the gmin stepping only at exactly 1e12 (not 1e11, 1e13 or 2e12), which is
   not understood; gmin 1e-10 did nothing.
+- **Modulator runs at ff_cold, 1.98 V, took over 30 minutes eight side by side** (the dc_error
+  runs there; at 1.62 V about 14). 11 us runs (ramp and rst) at ff_cold, 1.98 V, with xmu 0.4:
+  43,607 Newton iterations and 3,234 points; without the bench's two kit flip-flops 31,043; with
+  their clocks held low 31,879; without the edge probe 43,607 (its dead transistors cost load
+  time, no iterations); with the logic's pfets at L = 0.18 um 45,832; gear (40 us) 1.3 times
+  the iterations. At tt the held clocks save 1.5 % (12,210 -> 12,029). Fix: the flip-flops, the
+  decimator's first register standing in as the load of bs and gs, keep their D inputs and have
+  their clocks held low, so the master latch is transparent (the heavier of its two input
+  loads). Still open: about 10 iterations a point at ff_cold, 1.98 V.
 - **The whole CI ran past CI's 120-minute limit** (the submission of 687f310). CI holds 56
   modulator runs: dc_error, swing_low_supply and half_scale_quiet at four corners each and
   half_scale_offset at two, four inputs each; at ss_hot and ss_cold signoff runs dc_error's and
