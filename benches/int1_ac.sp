@@ -127,7 +127,7 @@ cwn ln 0 50f
 .control
 set noaskquit
 * ---- 1. clocked transient: the settled CMFB control voltage and output common mode
-tran 0.5n 15.625u
+tran 0.5n 15.625u 0 20n
 let cmcset = -1
 let cmcprev = -1
 let vocset = -1

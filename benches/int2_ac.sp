@@ -72,7 +72,7 @@ rbl cmc bl 1e15
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 15.625u
+tran 0.5n 15.625u 0 20n
 let cmcset = -1
 let cmcprev = -1
 let vocset = -1

@@ -190,7 +190,7 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        twice at ss_hot and ss_cold
      - high
      - xmu 0.4 in the modulator decks (13 % fewer iterations, steps as consistent, by
-       ``estam.steps``); the probe's DC runs 3.7 times cheaper; det_mc 44 % cheaper; the two
-       configurations side by side. Open: the 30-minute budget; options that cut more (bypass,
+       ``estam.steps``); the probe's DC runs 3.7 times cheaper; det_mc 44 % cheaper; the stability
+       benches' CMFB transient at 20 ns steps, not 0.5 ns; the two configurations side by side. Open: the 30-minute budget; options that cut more (bypass,
        clocks without breakpoints, reltol 2e-3) change the results (failure notes)
      - README, Run times; ``tests/test_steps.py``

@@ -261,6 +261,13 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   swing_low_supply's inputs twice, since one row names vdd = 1.62 and the other takes the
   corner's, though the circuits are the same. Each run took 11-14 minutes eight side by side.
   Fixes: the probe's DC runs above and the time-step options below.
+- **The stability benches' CMFB transient ran at 0.5 ns steps.** int1_ac and int2_ac settle the
+  SC CMFB with `tran 0.5n 15.625u`, and with no fourth argument the print step is the largest
+  step: over 31,000 points of the extracted integrator a run, about 6.5 minutes eight side by
+  side, 24 runs a CI (both configurations), all before the first modulator run could start.
+  Fix: a 20 ns largest step; at tt the figures moved by at most 0.003 MHz and 0.06 deg (int2_ac,
+  lowgain 0 and 2) and 0.003 MHz (int1_ac), and two int2_ac runs took 2.2 minutes with a CI on
+  the machine.
 - **Time-step options, compared by the first integrator's steps.** A faster option must keep
   the charge that each step moves: `python3 -m estam.steps` fits v1[n+1] - v1[n] to the bit, the
   input and v1 and prints the fit's rms residual and the input that the steps show. 40 us runs
