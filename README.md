@@ -77,34 +77,20 @@ From the CI run of 2026-12-23 (`bash .ci/run` on a fresh clone with an empty HOM
 | 1.62 V, 1% of FS beyond +-0.5 FS: cycles with the extra capacitor engaged since rst fell | at most 0 | 0 | cycles | ss_hot fsr=0 vdd=1.62 vin_fs=0.505 | 0 | 0 | met on the schematic |
 <!-- results end -->
 
-The table above is that of an earlier whole run, before the drawn integrator. This milestone's
-whole CI (`bash .ci/run` on a fresh clone of commit 5a5c13f, the tree of 86c7941, empty HOME,
-8 cores, started 23:45) was stopped at 00:15, before its end, to free the cores for the checks
-below; what it had measured (read from its own logs):
+The table above is that of an earlier whole run, before the drawn integrator. The last
+submission's CI (commit 687f310) did not finish within CI's 120 minutes. This session's whole CI
+(`bash .ci/run` on a fresh clone of commit 5d51483 with `../shared` beside it and an empty HOME,
+8 cores, started 2026-12-24 05:21) had not finished when the session ended: `signoff run
+signoff/int2.toml` ended SIGNOFF PASS (below); `signoff run signoff/estam.toml` had @PROGRESS@.
+What it had measured, read from its run folders (schematic blocks, the extracted second
+integrator; every figure of a finished run):
 
-| row | figure so far | where | status |
-|---|---|---|---|
-| ota2_ugbw, ota2_pm, cm2_pm (extracted) | worst 26.82 MHz, 66.4 deg, 90.1 deg | tt lowgain 2 / tt lowgain 1 / ff_cold lowgain 0 | met, all 12 runs |
-| dc_error | worst 0.29 % FS | tt and ss_hot, 8 of 16 runs | met |
-| adapt_engages, power | 7-8 engages; 0.99 mW | tt | met |
-| swing at ss_hot (the dc_error runs, 1.62 V) | v2 peaks 454-509 mV against a 696 mV edge (margin 187 mV or more) | ss_hot, both ranges, +-0.9 FS | met |
+@TABLE@
 
-`mod_dc.decision_errors` in those runs: 2-7 a run (trtol 20).
-
-Checks of the rows that the pending list held, with CI's decks on the same tree
-(`signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.62 --at fsr=0,1 --at
-vin_fs=0.5,-0.5` and `--corner ff_cold --at vdd=1.62 --at fsr=0,1 --at vin_fs=0.9,-0.9`,
-2026-12-24): half_scale_quiet at tt 0 engages in all four runs (v2 peaks 313-327 mV, 5-13
-simulated misdecisions a run); swing at ff_cold, 1.62 V, margin 354-433 mV (edge 922 mV). With
-the ss_hot runs above, both rows are met where they were missed before, so they left the pending
-list. half_scale_quiet at ss_cold and ff_cold, 1.62 V (`--corner ss_cold,ff_cold`, the same
-four inputs): 0 engages in all eight runs (v2 peaks 244-321 mV). Not seen this session: the
-half-scale runs at ss_hot and the swing runs at tt and ss_cold, 1.62 V.
-
-The second integrator drawn, on its own (`signoff run signoff/int2.toml`, 2026-12-23, commit
-d6141b9, the extracted block at every corner): DRC 0 in KLayout and Magic, LVS match, the layout
-fault caught; ota2_ugbw worst 26.82 MHz (tt, lowgain 2; 71.9 MHz greatest), ota2_pm worst
-66.4 deg (tt, lowgain 1).
+The second integrator drawn, on its own (`signoff run signoff/int2.toml` in that CI, the
+extracted block at every corner): SIGNOFF PASS; DRC 0 in KLayout and Magic, LVS match, the
+layout fault caught; ota2_ugbw worst 26.821 MHz (tt, lowgain 2; 71.9 MHz greatest), ota2_pm worst
+66.44 deg (tt, lowgain 1).
 
 Waveform at typical on the extracted second integrator, from `signoff sim signoff/estam.toml
 mod_dc --corner tt --at vdd=1.8 --at fsr=0 --at vin_fs=0.9` run while designing on 2026-12-23
@@ -134,31 +120,29 @@ items of milestone 0.2 that no row holds:
 
 | item | state |
 |---|---|
-| comparator decisions (R11) | in the simulator only: CI's trtol 20 steps over the latch's regeneration. chgtol 1e-15 added gave 0 wrong decisions at tt in the runs made (and 0 half-scale engages), 1 at 6.7 mV at ff_cold, but at 1.4 times the iterations the whole CI was on course for two hours, so it is not in CI's decks. `mod_dc.decision_errors` is printed, not gated |
-| latch flips under trapezoidal integration (F2) | with chgtol 1e-15, at ss_hot, +0.9 FS, +-0.5 V a gain-control latch node and the comparator's SR output flip with no input; with gear neither flips (1.5 times the iterations) |
+| comparator decisions (R11) | in the simulator only: CI's trtol 20 steps over the latch's regeneration. chgtol 1e-15 added gave 0 wrong decisions at tt in the runs made, but at 1.4 times the iterations, so it is not in CI's decks. `mod_dc.decision_errors` is printed, not gated: @DEC@ |
+| latch swaps in one time step (F2) | with chgtol 1e-15 at ss_hot, +0.9 FS, and with reltol 2e-3 at tt, 1.62 V, -0.9 FS, a latch's two nodes swap with no input (failure notes); gear or the default reltol keep them; CI's decks keep the default reltol |
 | excursions at 0.92 FS (R12) | v2 peaks 0.655 V at ss_hot, 1.62 V, with clean decisions (`doc/failures.md`); cause not found |
-| run time | budget 2 minutes a run at tt and 3 at every corner, CI 30 minutes: missed (Run times) |
+| run time (R13, F3) | budget 2 minutes a run at tt and 3 at every corner, CI 30 minutes: missed (Run times); about 10 Newton iterations a point remain at ff_cold, 1.98 V |
 
 ## Run times
 
-Counts from ngspice's `rusage all`, one thread a run. Wall times were taken with other runs on
-the machine; compare the counts.
+Counts from ngspice's `rusage all`, one thread a run; compare the counts, since the wall times
+were taken with other runs on the machine. The 40 us comparisons of time-step options are in
+`doc/failures.md` (Modulator bench).
 
 | run | accepted / rejected points | Newton iterations | analysis time |
 |---|---|---|---|
-| mod_dc at tt, 1.8 V, +0.9 FS, +-0.5 V, CI's decks (trtol 20), final tree, in the stopped whole CI of 5a5c13f | 23,889 / 681 | 125,606 | 642 s, eight runs side by side |
-| mod_dc at tt, 1.62 V, +0.5 FS, trtol 20, before the OTA's tail change | 24,382 / 1,391 | 128,517 | 721 s, machine loaded |
-| the same with chgtol 1e-15 (tried; not in CI), before the tail change | 35,735 / 5,700 | 183,050 | 1,276 s, machine loaded |
-| the same at ff_cold | 32,926 / 4,815 | 201,368 | 929 s, machine loaded |
-| mod_dc at tt with chgtol 1e-15 and the default trtol | 57,800 / 16,891 | 333,174 | 453 s, three runs side by side |
-| 11 us at ff_cold (rst held), nfets of the logic at L = 0.15 um | 4,947 / 943 | 99,833 | 128 s wall |
-| the same at L = 0.18 um | 3,248 / 433 | 43,907 | 72 s wall |
-| det_mc at ss_hot 105 C, window transient, 10 ns steps | 26,988 / 3 | 56,159 | 99 s (whole run 150 s) |
-| the same with 40 ns steps at most (now) | 8,247 / 10 | 18,476 | 40 s (whole run 110 s) |
+@RUNS@
+| mod_dc at tt, 1.8 V, +0.9 FS, +-0.5 V, trtol 20 alone (before), in the stopped whole CI of 5a5c13f | 23,889 / 681 | 125,606 | 642 s, eight runs side by side |
+| mod_dc at tt, 1.62 V, +0.5 FS, trtol 20 alone (before) | 24,382 / 1,391 | 128,517 | 690 s, machine loaded |
+| the same with xmu 0.4 | 23,203 / not kept | 112,048 | 680 s, eleven runs on eight cores |
+| 11 us at ff_cold, 1.98 V (rst held), xmu 0.4, clocked flip-flops | 3,234 / 364 | 43,607 | 216 s, machine loaded |
+| the same, flip-flops' clocks held low (now) | 2,752 / 297 | 31,879 | machine loaded |
+| det_mc at ss_hot 105 C, whole run, 40 CMFB clocks, 40 ns window steps, 10 mV DC steps (before) | - | 48,565 | 85 s alone |
+| the same with 20 clocks, 80 ns, 20 mV (now) | - | 26,880, the sum of its parts' counts from separate runs | @DET@ |
 
-The whole CI of this milestone was not measured to its end: in the run stopped at 00:15 a
-modulator run took 9-13 minutes eight side by side, and CI holds about 56 of them, so it takes
-over an hour on 8 cores against the 30-minute aim. The last landed CI took 3589 s.
+@CIWALL@
 
 ## Use
 
