@@ -102,7 +102,8 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        notes, modulator bench); chgtol 1e-15 added to trtol 20 gave 0 wrong decisions at tt in
        the runs made and 1 at 6.7 mV at ff_cold, but at 1.4 times the iterations the whole CI was
        on course for two hours, so CI's decks keep trtol 20 alone; the count is printed, not
-       gated (open)
+       gated (open). In the CI of 5d51483 a decision against 94 mV at ff_cold, 1.62 V, -0.5 FS led to one
+       engage at half scale (row half_scale_quiet, pending)
      - ``mod_dc.decision_errors`` (every cycle from rst falling whose bit is not sign(v2 - Vos)
        while abs(v2 - Vos) >= 5 mV) in every modulator run; ``tests/test_measure.py``
    * - R12

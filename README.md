@@ -81,11 +81,31 @@ The table above is that of an earlier whole run, before the drawn integrator. Th
 submission's CI (commit 687f310) did not finish within CI's 120 minutes. This session's whole CI
 (`bash .ci/run` on a fresh clone of commit 5d51483 with `../shared` beside it and an empty HOME,
 8 cores, started 2026-12-24 05:21) had not finished when the session ended: `signoff run
-signoff/int2.toml` ended SIGNOFF PASS (below); `signoff run signoff/estam.toml` had @PROGRESS@.
+signoff/int2.toml` ended SIGNOFF PASS (below); `signoff run signoff/estam.toml` had finished 48 of its 56 modulator runs and all 60 detector runs at 07:17, with the stretch row's two runs and the 8 runs of half_scale_offset still under way.
 What it had measured, read from its run folders (schematic blocks, the extracted second
 integrator; every figure of a finished run):
 
-@TABLE@
+Made by `python3 tools/ci_progress.py build/signoff/estam/spec` in that clone at 07:17:
+
+| row | runs finished | worst so far | where | status so far |
+|---|---|---|---|---|
+| ota1_ugbw | 8 of 8 | 63.2968 MHz | ss hot fsr 0 | met |
+| ota1_pm | 8 of 8 | 75.313 deg | ss cold fsr 1 | met |
+| cm1_pm | 8 of 8 | 92.7938 deg | ff cold fsr 1 | met |
+| ota2_ugbw | 12 of 12 | 26.821 MHz | tt lowgain 2 | met |
+| ota2_pm | 12 of 12 | 66.4391 deg | tt lowgain 1 | met |
+| cm2_pm | 12 of 12 | 90.1452 deg | ff cold lowgain 0 | met |
+| bias_startup | 8 of 8 | 100.002 % | ss cold tramp 1e-06 | met |
+| dc_error | 16 of 16 | 0.576923 % FS | ff cold fsr 1 vin fs -0.9 | met |
+| adapt_engages | 4 of 4 | 5 | tt fsr 1 vin fs -0.9 | met |
+| swing_low_supply | 16 of 16 | 162.785 mV | ss hot fsr 0 vdd 1.62 vin fs -0.9 | met |
+| half_scale_quiet | 16 of 16 | 1 | ff cold fsr 0 vdd 1.62 vin fs -0.5 | missed |
+| power | 4 of 4 | 0.986797 mW | tt fsr 0 vin fs -0.9 | met |
+| detector_margin | 60 of 60 | 191.005 mV | ss hot temp 105 sample 6 | met |
+| detector_hysteresis | 60 of 60 | 301.338 mV | ss hot temp -40 sample 12 | met |
+| half_scale_offset | 0 of 8 | - | - | not measured yet |
+
+The one miss is on the pending list (Open items).
 
 The second integrator drawn, on its own (`signoff run signoff/int2.toml` in that CI, the
 extracted block at every corner): SIGNOFF PASS; DRC 0 in KLayout and Magic, LVS match, the
@@ -114,13 +134,14 @@ Outside CI:
 ## Open items
 
 `signoff/pending` (printed at the end of every CI run) lists what is not met or not built:
-the crossings' bandwidth miss, the model's SNDR and agreement rows,
+the one engage at half scale at ff_cold (half_scale_quiet), the crossings' bandwidth miss, the
+model's SNDR and agreement rows,
 the decimator's rows, and the model, decimator, model fault, logic fault and datasheet. Open
 items of milestone 0.2 that no row holds:
 
 | item | state |
 |---|---|
-| comparator decisions (R11) | in the simulator only: CI's trtol 20 steps over the latch's regeneration. chgtol 1e-15 added gave 0 wrong decisions at tt in the runs made, but at 1.4 times the iterations, so it is not in CI's decks. `mod_dc.decision_errors` is printed, not gated: @DEC@ |
+| comparator decisions (R11) | in the simulator only: CI's trtol 20 steps over the latch's regeneration. chgtol 1e-15 added gave 0 wrong decisions at tt in the runs made, but at 1.4 times the iterations, so it is not in CI's decks. `mod_dc.decision_errors` is printed, not gated: 0-7 a run in this session's CI; one decision against 94 mV at ff_cold, 1.62 V, -0.5 FS gave the one engage at half scale (half_scale_quiet, pending) |
 | latch swaps in one time step (F2) | with chgtol 1e-15 at ss_hot, +0.9 FS, and with reltol 2e-3 at tt, 1.62 V, -0.9 FS, a latch's two nodes swap with no input (failure notes); gear or the default reltol keep them; CI's decks keep the default reltol |
 | excursions at 0.92 FS (R12) | v2 peaks 0.655 V at ss_hot, 1.62 V, with clean decisions (`doc/failures.md`); cause not found |
 | run time (R13, F3) | budget 2 minutes a run at tt and 3 at every corner, CI 30 minutes: missed (Run times); about 10 Newton iterations a point remain at ff_cold, 1.98 V |
@@ -133,16 +154,25 @@ were taken with other runs on the machine. The 40 us comparisons of time-step op
 
 | run | accepted / rejected points | Newton iterations | analysis time |
 |---|---|---|---|
-@RUNS@
+| mod_dc at tt, 1.8 V, +0.9 FS, +-0.5 V, the decks now (xmu 0.4), in this session's CI of 5d51483 | 23,290 / 1,148 | 117,842 | 827 s, eight runs side by side |
+| the same at ss_hot, 1.62 V | 24,267 / 1,870 | 125,420 | 852 s, eight side by side |
+| the same at ss_cold, 1.62 V | 26,342 / 2,131 | 149,624 | 1,113 s, eight side by side |
+| the same at ff_cold, 1.98 V | 27,281 / 2,891 | 299,571 | 1,832 s, eight side by side |
 | mod_dc at tt, 1.8 V, +0.9 FS, +-0.5 V, trtol 20 alone (before), in the stopped whole CI of 5a5c13f | 23,889 / 681 | 125,606 | 642 s, eight runs side by side |
 | mod_dc at tt, 1.62 V, +0.5 FS, trtol 20 alone (before) | 24,382 / 1,391 | 128,517 | 690 s, machine loaded |
 | the same with xmu 0.4 | 23,203 / not kept | 112,048 | 680 s, eleven runs on eight cores |
 | 11 us at ff_cold, 1.98 V (rst held), xmu 0.4, clocked flip-flops | 3,234 / 364 | 43,607 | 216 s, machine loaded |
 | the same, flip-flops' clocks held low (now) | 2,752 / 297 | 31,879 | machine loaded |
 | det_mc at ss_hot 105 C, whole run, 40 CMFB clocks, 40 ns window steps, 10 mV DC steps (before) | - | 48,565 | 85 s alone |
-| the same with 20 clocks, 80 ns, 20 mV (now) | - | 26,880, the sum of its parts' counts from separate runs | @DET@ |
+| the same with 20 clocks, 80 ns, 20 mV (now) | - | 26,880, the sum of its parts' counts from separate runs | not yet timed in a whole CI |
 
-@CIWALL@
+The whole CI: the last submission's (687f310) did not finish within CI's 120 minutes. This
+session's (5d51483, started 05:21) ran the two configurations side by side; `int2.toml` ended
+after 48 minutes on two cores (its stability bench at 0.5 ns steps, since mended), and the 56
+modulator runs of `estam.toml` alone came to about 1,000 core-minutes (15 minutes a run eight
+side by side at tt, 20 at ss_cold, 31 at ff_cold, 1.98 V), so it could not end within two hours
+on 8 cores: at 07:17, 116 minutes after its start, the modulator's stretch runs and the half_scale_offset runs were still under way. The modulator runs have to become about three times faster for CI to fit
+its limit with room, and about five times for the 30-minute aim. The last landed CI took 3589 s.
 
 ## Use
 

@@ -236,6 +236,12 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
 - **The DC sweep took 80 s.** The unpowered modulator is still evaluated at every sweep point
   (170 Newton iterations a point; rshunt and Sparse did not help). Fix: 20 mV steps to +-1.5 V,
   151 points.
+- **One engage at half scale at ff_cold (half_scale_quiet)**, in the CI of 5d51483 (`mod_dc`,
+  ff_cold, 1.62 V, -0.5 FS, +-0.5 V): in cycle 54 the bit came out +1 with v2 held at -94 mV, x1
+  stepped the wrong way (v1 -0.43 V), v2 reached -495 mV and Cx engaged in cycle 57 for two
+  cycles. A decision against 94 mV is far outside the comparator's offset and kickback (R11), so
+  it is most likely trtol 20 stepping over the latch, as in the cases resolved before; that run
+  was not repeated with the accurate options, so the row stays pending with this figure.
 - **The edge probe's DC runs still cost a sixth of a modulator run** (134 s of 827 at tt, eight
   side by side). Two causes, found on the probe's deck with the transient taken out: the CMFB
   hold through 10 Mohm made Newton take about 64 iterations at every DC point, even from the
@@ -260,7 +266,12 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   half_scale_offset at two, four inputs each; at ss_hot and ss_cold signoff runs dc_error's and
   swing_low_supply's inputs twice, since one row names vdd = 1.62 and the other takes the
   corner's, though the circuits are the same. Each run took 11-14 minutes eight side by side.
-  Fixes: the probe's DC runs above and the time-step options below.
+  Fixes: the probe's DC runs above and the time-step options below. This session's whole CI
+  (fresh clone of 5d51483, started 05:21) had not ended 116 minutes later (the stretch row's
+  runs and half_scale_offset's still running): a modulator run took 14.5-15 minutes eight side by side at tt (117,842 iterations),
+  15-16 at ss_hot (125,420), 19-20 at ss_cold (149,624) and 31 at ff_cold, 1.98 V (about 300,000,
+  11 a point), about 1,000 core-minutes for the 56 runs, against the 120-minute limit on 8
+  cores. Open: the modulator runs need to be about three times faster (the 2-minute budget).
 - **The stability benches' CMFB transient ran at 0.5 ns steps.** int1_ac and int2_ac settle the
   SC CMFB with `tran 0.5n 15.625u`, and with no fourth argument the print step is the largest
   step: over 31,000 points of the extracted integrator a run, about 6.5 minutes eight side by
