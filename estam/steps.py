@@ -19,11 +19,10 @@ SKIP = 5     # first cycles after rst, still settling from the reset state
 def fit(d):
     t = d["time"]
     vth = float(d["vddp"][-1]) / 2
-    fall = m.crossings(t, d["rst"], vth, -1)
-    if fall.size != 1:
-        raise m.MeasureError(f"rst fell {fall.size} times; the bench releases it once")
-    n = int((t[-1] - fall[0]) / mod_dc.PERIOD) - 2
-    _, edges = m.cycles_after_reset(t, d["rst"], d["phi2"], vth, n)
+    fall, edges = m.cycles_after_reset(t, d["rst"], d["phi2"], vth, 0)
+    n = int((t[-1] - fall) / mod_dc.PERIOD) - 2
+    if edges.size < n:
+        raise m.MeasureError(f"{edges.size} cycles after rst fell; need {n}")
     edges = edges[:n]
     bits = m.to_bits(m.sample_at(t, d["bs"], edges + mod_dc.SAMPLE_OFFSET), vth)
     v1 = m.sample_at(t, d["v1d"], edges + 0.75 * mod_dc.PERIOD)[SKIP:]

@@ -12,6 +12,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from estam import measure  # noqa: E402
+
 VALUE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -43,12 +46,10 @@ def runs(root, bench, logs):
 def worst(items, lo, hi):
     """The (where, value) farthest on the wrong side: the least for a lower limit, the greatest
     for an upper one, the farthest from the middle for both."""
+    if lo is None or hi is None:
+        return measure.worst(dict(items), "min" if hi is None else "max")
     if not items:
         raise ValueError("worst: no values")
-    if hi is None:
-        return min(items, key=lambda x: x[1])
-    if lo is None:
-        return max(items, key=lambda x: x[1])
     mid = (lo + hi) / 2
     return max(items, key=lambda x: abs(x[1] - mid))
 
