@@ -103,7 +103,7 @@ Made by `python3 tools/ci_progress.py build/signoff/estam/spec` in that clone at
 | power | 4 of 4 | 0.986797 mW | tt fsr 0 vin fs -0.9 | met |
 | detector_margin | 60 of 60 | 191.005 mV | ss hot temp 105 sample 6 | met |
 | detector_hysteresis | 60 of 60 | 301.338 mV | ss hot temp -40 sample 12 | met |
-| half_scale_offset | 0 of 8 at 07:17; 6 of 8 at 07:35 | 0 cycles | every finished run (ss_hot four, ss_cold fsr 0 two) | met so far |
+| half_scale_offset | 0 of 8 at 07:17; 8 of 8 at 07:38 | 0 cycles | every run (ss_hot and ss_cold, both ranges, +-0.505 FS) | met |
 
 The one miss is on the pending list (Open items).
 
