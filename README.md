@@ -171,7 +171,7 @@ session's (5d51483, started 05:21) ran the two configurations side by side; `int
 after 48 minutes on two cores (its stability bench at 0.5 ns steps, since mended), and the 56
 modulator runs of `estam.toml` alone came to about 1,000 core-minutes (15 minutes a run eight
 side by side at tt, 20 at ss_cold, 31 at ff_cold, 1.98 V), so it could not end within two hours
-on 8 cores: at 07:17, 116 minutes after its start, the modulator's stretch runs and the half_scale_offset runs were still under way. The modulator runs have to become about three times faster for CI to fit
+on 8 cores: it ended at 07:36, 135 minutes after its start (the spec check 8034 s), with SIGNOFF FAIL for estam from half_scale_quiet alone, the miss that is now on the pending list; every other failed item was already pending. The modulator runs have to become about three times faster for CI to fit
 its limit with room, and about five times for the 30-minute aim. The last landed CI took 3589 s.
 
 ## Use
