@@ -10,14 +10,15 @@ xg1na a1 f1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145
 xg1nb a1 p2d vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xg1pa g1m f1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xg1pb a1 p2d g1m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* early phase: four inverters tapering about x3 to the final 8/16 for the 0.35 pF load
+* early phase: four inverters tapering about x3 to the final 8/16 for the 0.35 pF load; final nfet
+* in two 4 um fingers (one 8 um finger: twice the newton iterations at ff -40 c 1.98 v)
 xc11n c1a a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xc11p c1a a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xc12n c1b c1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xc12p c1b c1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xc13n c1c c1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xc13p c1c c1b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xc14n p1 c1c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xc14n p1 c1c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 xc14p p1 c1c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * fall delay: 24 kohm poly into 120 fF mim, 2.4 ns at tt, 1.6-3.6 ns over the corners
 * (an inverter chain spread more); receiver 1/1 gave the least spread
@@ -37,7 +38,7 @@ xe12n e1b e1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps
 xe12p e1b e1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xe13n e1c e1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xe13p e1c e1b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xe14n p1d e1c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xe14n p1d e1c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 xe14p p1d e1c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * phase 2, the same
 xi2n f2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -52,7 +53,7 @@ xc22n c2b c2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps
 xc22p c2b c2a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xc23n c2c c2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xc23p c2c c2b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xc24n p2 c2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xc24n p2 c2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 xc24p p2 c2c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xd21n d2y a2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xd21p d2y a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -68,7 +69,7 @@ xe22n e2b e2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps
 xe22p e2b e2a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xe23n e2c e2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xe23p e2c e2b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-xe24n p2d e2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xe24n p2d e2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 xe24p p2d e2c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * decision buffers: two inverters, the second 2/4 for the 0.1 pF load; the first (0.5/1) is
 * the comparator's SR latch's only load
