@@ -102,8 +102,9 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        notes, modulator bench); chgtol 1e-15 added to trtol 20 gave 0 wrong decisions at tt in
        the runs made and 1 at 6.7 mV at ff_cold, but at 1.4 times the iterations the whole CI was
        on course for two hours, so CI's decks keep trtol 20 alone; the count is printed, not
-       gated (open). In the CI of 5d51483 a decision against 94 mV at ff_cold, 1.62 V, -0.5 FS led to one
-       engage at half scale (row half_scale_quiet, pending)
+       gated (``decision_errors`` on the pending list). In the CI of 5d51483 a decision against
+       94 mV at ff_cold, 1.62 V, -0.5 FS led to one engage at half scale; after the phase
+       generator's fix (R13) the row's 16 runs gave 0 engages, with 0-10 wrong decisions a run
      - ``mod_dc.decision_errors`` (every cycle from rst falling whose bit is not sign(v2 - Vos)
        while abs(v2 - Vos) >= 5 mV) in every modulator run; ``tests/test_measure.py``
    * - R12
@@ -122,8 +123,10 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        nfets moved to L = 0.18 um (iterations of an 11 us run at ff_cold 99,833 -> 43,907); the
        time-out is a safety net (60 minutes); xmu 0.4 cut the iterations by 13 % (F3); the bench's
        kit flip-flops have their clocks held low (a quarter of the iterations at ff_cold, 1.98 V;
-       pfets of the logic at L = 0.18 um did not help). Still open: about 10 iterations a point
-       at ff_cold, 1.98 V, against the 3-minute budget
+       pfets of the logic at L = 0.18 um did not help); the phase generator's output nfets in two
+       4 um fingers (one 8 um finger at ff, -40 C, 1.98 V: twice the iterations; a whole run
+       there 299,571 -> 176,322). Still open: 6.9 iterations a point at ff_cold, 1.98 V (tt 5.0),
+       and the 3-minute budget (``run_time`` on the pending list)
      - run statistics in the README; every ff_cold row measured in CI
    * - R14
      - The settled window wastes 200 cycles

@@ -134,17 +134,16 @@ Outside CI:
 ## Open items
 
 `signoff/pending` (printed at the end of every CI run) lists what is not met or not built:
-the one engage at half scale at ff_cold (half_scale_quiet), the crossings' bandwidth miss, the
-model's SNDR and agreement rows,
-the decimator's rows, and the model, decimator, model fault, logic fault and datasheet. Open
-items of milestone 0.2 that no row holds:
+the crossings' bandwidth miss, the run-time and CI-time budgets, the comparator's decision
+errors, the model's SNDR and agreement rows, the decimator's rows, and the model, decimator,
+model fault, logic fault and datasheet. Open items of milestone 0.2, in more words:
 
 | item | state |
 |---|---|
-| comparator decisions (R11) | in the simulator only: CI's trtol 20 steps over the latch's regeneration. chgtol 1e-15 added gave 0 wrong decisions at tt in the runs made, but at 1.4 times the iterations, so it is not in CI's decks. `mod_dc.decision_errors` is printed, not gated: 0-7 a run in this session's CI; one decision against 94 mV at ff_cold, 1.62 V, -0.5 FS gave the one engage at half scale (half_scale_quiet, pending) |
+| comparator decisions (R11) | in the simulator only: CI's trtol 20 steps over the latch's regeneration. chgtol 1e-15 added gave 0 wrong decisions at tt in the runs made, but at 1.4 times the iterations, so it is not in CI's decks. `mod_dc.decision_errors` is printed, not gated (`decision_errors` on the pending list): 0-7 a run in the CI of 5d51483, where one decision against 94 mV at ff_cold, 1.62 V, -0.5 FS gave one engage at half scale; 0-10 a run and no engage in half_scale_quiet's 16 runs after the phase generator's fix |
 | latch swaps in one time step (F2) | with chgtol 1e-15 at ss_hot, +0.9 FS, and with reltol 2e-3 at tt, 1.62 V, -0.9 FS, a latch's two nodes swap with no input (failure notes); gear or the default reltol keep them; CI's decks keep the default reltol |
 | excursions at 0.92 FS (R12) | v2 peaks 0.655 V at ss_hot, 1.62 V, with clean decisions (`doc/failures.md`); cause not found |
-| run time (R13, F3) | budget 2 minutes a run at tt and 3 at every corner, CI 30 minutes: missed (Run times); about 10 Newton iterations a point remain at ff_cold, 1.98 V |
+| run time (R13, F3) | budget 2 minutes a run at tt and 3 at every corner, CI 30 minutes: missed (Run times; `run_time` and `ci_time` on the pending list); the phase generator's output nfets in two fingers took ff_cold, 1.98 V from 11 to 6.9 Newton iterations a point (tt 5.0) |
 
 ## Run times
 
@@ -154,7 +153,11 @@ were taken with other runs on the machine. The 40 us comparisons of time-step op
 
 | run | accepted / rejected points | Newton iterations | analysis time |
 |---|---|---|---|
-| mod_dc at tt, 1.8 V, +0.9 FS, +-0.5 V, the decks now (xmu 0.4), in this session's CI of 5d51483 | 23,290 / 1,148 | 117,842 | 827 s, eight runs side by side |
+| mod_dc at tt, 1.8 V, +0.9 FS, +-0.5 V, with the phase generator's fix (`signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.8 --at fsr=0 --at vin_fs=0.9 -j 1`, 2026-12-24) | 23,306 / 891 | 116,390 | 593 s, three runs side by side |
+| the same at ss_cold, 1.62 V | 26,401 / 2,156 | 149,505 | 724 s, three side by side |
+| the same at ff_cold, 1.98 V | 25,405 / 1,195 | 176,322 | 842 s, three side by side |
+| mod_dc at tt, 1.8 V, +0.9 FS, +-0.5 V, before that fix, one core (the same command, 2026-12-24) | 23,290 / 1,148 | 117,842 | 495.6 s, four to five other runs on the machine for 7 of its 9 minutes |
+| mod_dc at tt, 1.8 V, +0.9 FS, +-0.5 V, xmu 0.4, in the CI of 5d51483 (2026-12-24 05:21) | 23,290 / 1,148 | 117,842 | 827 s, eight runs side by side |
 | the same at ss_hot, 1.62 V | 24,267 / 1,870 | 125,420 | 852 s, eight side by side |
 | the same at ss_cold, 1.62 V | 26,342 / 2,131 | 149,624 | 1,113 s, eight side by side |
 | the same at ff_cold, 1.98 V | 27,281 / 2,891 | 299,571 | 1,832 s, eight side by side |

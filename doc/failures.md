@@ -241,7 +241,12 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   stepped the wrong way (v1 -0.43 V), v2 reached -495 mV and Cx engaged in cycle 57 for two
   cycles. A decision against 94 mV is far outside the comparator's offset and kickback (R11), so
   it is most likely trtol 20 stepping over the latch, as in the cases resolved before; that run
-  was not repeated with the accurate options, so the row stays pending with this figure.
+  was not repeated with the accurate options, so the row went on the pending list with this
+  figure. After the phase generator's fix below, the row's 16 runs (`signoff sim
+  signoff/estam.toml mod_dc --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62 --at fsr=0,1 --at
+  vin_fs=0.5,-0.5 -j 8`, 2026-12-24) gave 0 engages and 0 cycles with Cx in each, and the
+  decoded value within 0.1 % FS; wrong decisions remain, 0-10 a run (10 at ss_hot, 1.62 V,
+  +0.5 FS, +-0.5 V), none of them leading to an engage; the row left the pending list.
 - **The edge probe's DC runs still cost a sixth of a modulator run** (134 s of 827 at tt, eight
   side by side). Two causes, found on the probe's deck with the transient taken out: the CMFB
   hold through 10 Mohm made Newton take about 64 iterations at every DC point, even from the
@@ -261,6 +266,21 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   decimator's first register standing in as the load of bs and gs, keep their D inputs and have
   their clocks held low, so the master latch is transparent (the heavier of its two input
   loads). Still open: about 10 iterations a point at ff_cold, 1.98 V.
+- **The phase generator's output nfets doubled the iterations at ff_cold, 1.98 V.** 6 us runs
+  (ramp and rst) of the mod_dc deck at ff_cold, 1.98 V: 17,125 Newton iterations and 1,427
+  points, against 6,606 at tt, 6,891 at ff 27 C and 7,394 at ff -40 C, 1.62 V. Found by feeding
+  one block at a time from a second 1.62 V supply (phases: 7,839; int1, int2, the comparator with
+  the detector, gain control and bias: no change), then groups of the phase generator's devices
+  (its third taper stage: 7,869), then by changing devices one group at a time: the four output
+  nfets, W = 8 um, L = 0.18 um in one finger, in two 4 um fingers 8,216, at L = 0.25 um 8,098;
+  their pfets in four fingers, the third stage's pfets at 4.5 or 7 um, its poly resistor and
+  MIM capacitor, itl4 30 and the switches at L = 0.18 um changed nothing (that pfet in two
+  fingers: 13,857). So the kit's nfet in that one
+  geometry at ff, -40 C and a 1.98 V gate converges badly. Fix: the output nfets in two 4 um
+  fingers (phases edges within 0.1 ns at tt; late fall 2.46 -> 2.55 ns after p1). A whole run
+  at ff_cold, 1.98 V, +0.9 FS: 299,571 -> 176,322 iterations (25,405 points, 6.9 a point);
+  tt and ss_cold about unchanged (116,390 and 149,505); at tt the decoded value moved by
+  0.19 % FS (0.89711 -> 0.89904); the error against 0.9 FS went from 0.29 to 0.10 %.
 - **The whole CI ran past CI's 120-minute limit** (the submission of 687f310). CI holds 56
   modulator runs: dc_error, swing_low_supply and half_scale_quiet at four corners each and
   half_scale_offset at two, four inputs each; at ss_hot and ss_cold signoff runs dc_error's and
