@@ -134,7 +134,8 @@ Outside CI:
 ## Open items
 
 `signoff/pending` (printed at the end of every CI run) lists what is not met or not built:
-the crossings' bandwidth miss, the run-time and CI-time budgets, the comparator's decision
+the swing row's one miss at ff_cold (swing_low_supply, CI of 40fe834), the crossings'
+bandwidth miss, the run-time and CI-time budgets, the comparator's decision
 errors, the model's SNDR and agreement rows, the decimator's rows, and the model, decimator,
 model fault, logic fault and datasheet. Open items of milestone 0.2, in more words:
 

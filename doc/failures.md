@@ -281,6 +281,9 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   at ff_cold, 1.98 V, +0.9 FS: 299,571 -> 176,322 iterations (25,405 points, 6.9 a point);
   tt and ss_cold about unchanged (116,390 and 149,505); at tt the decoded value moved by
   0.19 % FS (0.89711 -> 0.89904); the error against 0.9 FS went from 0.29 to 0.10 %.
+- **swing_low_supply missed at ff_cold, 1.62 V, -0.9 FS, +-0.5 V** in the CI of 40fe834
+  (-451.2 mV against at least 0; the row's other 15 runs met), the first CI after the phase
+  generator's fix. Cause: not found; the run was not read. Open, on the pending list.
 - **The whole CI ran past CI's 120-minute limit** (the submission of 687f310). CI holds 56
   modulator runs: dc_error, swing_low_supply and half_scale_quiet at four corners each and
   half_scale_offset at two, four inputs each; at ss_hot and ss_cold signoff runs dc_error's and
