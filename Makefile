@@ -11,7 +11,7 @@ KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 all: run
 
 # the decoded value, engage count, decision errors, swing margin and supply power
-run:
+run: layout
 	signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.8 --at fsr=$(FSR) --at vin_fs=$(VIN_FS) -j 1
 
 test: pytest signoff
@@ -24,18 +24,22 @@ layout: build/gds/int2.gds
 build/gds/int2.gds: layout/int2.py
 	$(KLAYOUT_PY) layout/int2.py $@
 
-# every configuration, whole, side by side (the small ones on two cores, since the modulator's
-# last runs leave cores idle); each log is printed whole at the end; a FAIL or ERROR verdict fails
-SMALL_J ?= 2
-MAIN_CONFIG := signoff/estam.toml
+# every configuration, whole, one after the other, each with as many simulations at a time as
+# tools/jobs.py measures this machine to serve best (JOBS=N skips the measurement); every log is
+# printed whole at the end; a FAIL or ERROR verdict fails
+JOBS ?=
 signoff: layout
-	@mkdir -p build/logs; rm -f build/logs/*.rc
-	@for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "=== signoff run $$c (log build/logs/$$n.log)"; \
-	  j=$$(if [ $$c = $(MAIN_CONFIG) ]; then nproc; else echo $(SMALL_J); fi); \
-	  ( signoff run -j $$j $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & done; wait; \
-	  status=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "=== signoff run $$c"; cat build/logs/$$n.log; \
-	  test "$$(cat build/logs/$$n.rc 2>/dev/null)" = 0 || { echo "=== signoff run $$c exited $$(cat build/logs/$$n.rc 2>/dev/null || echo without a status)"; status=1; }; done; \
-	  $(MAKE) --no-print-directory pending; exit $$status
+	@mkdir -p build/logs
+	@if [ -n "$(JOBS)" ]; then echo "jobs = $(JOBS)" > build/logs/jobs.txt; \
+	  else $(PYTHON) tools/jobs.py > build/logs/jobs.txt || { cat build/logs/jobs.txt; exit 1; }; fi
+	@cat build/logs/jobs.txt
+	@j=$$(sed -n 's/^jobs = //p' build/logs/jobs.txt); status=0; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); s=$$(date +%s); \
+	  echo "=== signoff run -j $$j $$c (log build/logs/$$n.log)"; \
+	  signoff run -j $$j $$c > build/logs/$$n.log 2>&1 || status=1; \
+	  echo "=== $$c: $$(( $$(date +%s) - s )) s"; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "=== signoff run $$c"; cat build/logs/$$n.log; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "=== signoff/pending (what is not met or not built yet)"; cat signoff/pending

@@ -24,8 +24,8 @@ vphi1 phi1s 0 dc 0 pulse(0 {vdd} 1u 1n 1n 185n 390.625n)
 vphi2 phi2s 0 dc 0 pulse(0 {vdd} {1u+195.3125n} 1n 1n 185n 390.625n)
 rphi1 phi1s phi1 200
 rphi2 phi2s phi2 200
-* rst until 11 us
-vrst rsts 0 dc 0 pwl(0 0 1u {vdd} 11u {vdd} 11.001u 0)
+* rst 3 us after the ramp: bias settled, cmfb within 40 mV (doc/failures.md)
+vrst rsts 0 dc 0 pwl(0 0 1u {vdd} 4u {vdd} 4.001u 0)
 rrst rsts rst 200
 vfsr fsrs 0 dc 0 pwl(0 0 1u {fsr*vdd})
 rfsr fsrs fsr 200
@@ -38,10 +38,11 @@ vfsrc fsrc 0 {fsr}
 rfsrc fsrc 0 1meg
 
 xdut inp inn vrefp vrefn vcm phi1 phi2 rst fsr adapt_en bs gs vddp 0 estam
-* decimator's first register, clock held low: the master latch transparent, the heavier of its two
-* input loads; clocked, it cost a quarter of the newton iterations at ff_cold, 1.98 V
-xlbs 0 bs 0 0 vddp vddp qbs sky130_fd_sc_hd__dfxtp_1
-xlgs 0 gs 0 0 vddp vddp qgs sky130_fd_sc_hd__dfxtp_1
+* decimator's first register: dfxtp_1 d pin 1.68 ff (liberty, tt), 10 ff wire
+cbsd bs 0 1.68f
+cbsw bs 0 10f
+cgsd gs 0 1.68f
+cgsw gs 0 10f
 
 * edge probe: the second integrator's OTA in its integrator, held in the hold phase p1, as in
 * benches/det_mc.sp; swept in DC after the transient
@@ -93,13 +94,15 @@ re_in e_inb e_xn 10k
 ve_bl e_bl 0 dc 0.7 pwl(0 0 1 0)
 re_bl xe_ota.cmc e_bl 1k
 
-.save v(phi2) v(rst) v(bs) v(gs) v(vddp) i(vsup) v(vinfs) v(fsrc) v(xdut.p1)
+.save v(vcm) v(phi2) v(rst) v(bs) v(gs) v(vddp) i(vsup) v(vinfs) v(fsrc) v(xdut.p1)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(e_op) v(e_on) v(e_xp) v(e_xn)
-* trtol 20 steps over the comparator's regeneration; xmu 0.4 damps trapezoidal ringing (doc/failures.md)
-.options method=trap xmu=0.4 abstol=1e-10 trtol=20 klu
+* chgtol resolves the latch's regeneration, which trtol 20 alone steps over; xmu 0.4 damps
+* trapezoidal ringing; abstol 1 na and the 40 ns largest step keep every decision of 0.1 na and
+* 20 ns at 5 % fewer iterations (doc/failures.md)
+.options method=trap xmu=0.4 abstol=1e-9 trtol=20 chgtol=1e-15 klu
 .control
-* ramp, 10 us of rst, 240 cycles
-tran 20n 105u
+* ramp, 3 us of rst, 150 cycles
+tran 40n 62.7u
 rusage all
 if length(time) < 100
   echo "error: the transient stopped early"
@@ -112,13 +115,16 @@ let gs = v(gs)
 let p1 = v(xdut.p1)
 let v1d = v(xdut.v1p) - v(xdut.v1n)
 let v2d = v(xdut.v2p) - v(xdut.v2n)
+let v1c = (v(xdut.v1p) + v(xdut.v1n))/2
+let v2c = (v(xdut.v2p) + v(xdut.v2n))/2
+let vcmn = v(vcm)
 let vddp = v(vddp)
 let isup = -i(vsup)
 let vinfs = v(vinfs)
 let fsr = v(fsrc)
 set wr_singlescale
 set wr_vecnames
-wrdata mod_dc.dat phi2 rst bs gs p1 v1d v2d vddp isup vinfs fsr
+wrdata mod_dc.dat phi2 rst bs gs p1 v1d v2d v1c v2c vcmn vddp isup vinfs fsr
 * edge probe: bisect the cmfb hold to an output common mode of vcm; the unpowered modulator
 * fails plain newton at every dc point, so go straight to gmin stepping; the default reltol, since
 * the edge is read from differences of microvolts at x

@@ -28,7 +28,7 @@ rphi1a phi1s phi1a 200
 rphi2a phi2s phi2a 200
 rphi1n phi1s phi1n 200
 rphi2n phi2s phi2n 200
-vrst rsts 0 pwl(0 0 1u {vdd} 11u {vdd} 11.001u 0)
+vrst rsts 0 pwl(0 0 1u {vdd} 4u {vdd} 4.001u 0)
 rrsta rsts rsta 200
 rrstn rsts rstn 200
 vfsr fsrs 0 pwl(0 0 1u {fsr*vdd})
@@ -41,17 +41,18 @@ raenn aenn 0 200
 
 xa inpa inna vrefpa vrefna vcma phi1a phi2a rsta fsra aen bsa gsa vdda 0 estam
 xn inpn innn vrefpn vrefnn vcmn phi1n phi2n rstn fsrn aenn bsn gsn vddn 0 estam
-* decimator's first registers, clocks held low as in benches/mod_dc.sp
-xlbsa 0 bsa 0 0 vdda vdda qbsa sky130_fd_sc_hd__dfxtp_1
-xlgsa 0 gsa 0 0 vdda vdda qgsa sky130_fd_sc_hd__dfxtp_1
-xlbsn 0 bsn 0 0 vddn vddn qbsn sky130_fd_sc_hd__dfxtp_1
-xlgsn 0 gsn 0 0 vddn vddn qgsn sky130_fd_sc_hd__dfxtp_1
+* decimator's first registers: d pin and wire, as in benches/mod_dc.sp
+cbsa bsa 0 11.68f
+cgsa gsa 0 11.68f
+cbsn bsn 0 11.68f
+cgsn gsn 0 11.68f
 
 .save v(phi2a) v(rsta) v(vdda) v(gsa) v(gsn) v(bsa) v(bsn) v(xa.v2p) v(xa.v2n) v(xn.v2p) v(xn.v2n)
 * time-step control as in benches/mod_dc.sp
-.options method=trap xmu=0.4 abstol=1e-10 trtol=20 klu
+.options method=trap xmu=0.4 abstol=1e-9 trtol=20 chgtol=1e-15 klu
 .control
-tran 20n 105u
+tran 40n 62.7u
+rusage all
 if length(time) < 100
   echo "error: the transient stopped early"
   quit 1

@@ -6,7 +6,7 @@ waveform that never crosses, too few samples. None returns a default in place of
 
 Definitions (the specification's):
 - decoded value: the bits (+1/-1) weighted by a triangular window, in units of full scale;
-- settled window: cycles 100 to 228 after rst falls (a triangular window of 2 x 64 bits);
+- settled window: cycles 15 to 143 after rst falls (a triangular window of 2 x 64 bits);
 - clipping: the differential output at which the OTA's incremental DC gain falls to 50 dB.
 """
 import math
@@ -144,9 +144,9 @@ def decode(bits, half=64):
     return float(np.dot(w, b) / w.sum())
 
 
-def settled_window(first=100, last=228):
+def settled_window(first=15, last=143):
     """Cycle numbers of the settled window (after rst falls), first inclusive, last exclusive:
-    the 128 cycles 100 ... 227, as 2 x 64 for the triangular window."""
+    the 128 cycles 15 ... 142, as 2 x 64 for the triangular window."""
     if not 0 < first < last:
         raise MeasureError("settled_window: need 0 < first < last")
     return first, last

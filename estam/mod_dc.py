@@ -14,10 +14,12 @@ PERIOD = 390.625e-9          # 1 / 2.56 MHz
 SAMPLE_OFFSET = PERIOD / 4   # bits and gain state are read mid-p2, where both are still
 DECISION_LEVEL = 0.25        # of vdd, on p1's rise: the comparator's clock before it decides
 FIRST, LAST = m.settled_window()
-RUN_CYCLES = 240             # the deck runs this many cycles after rst falls
+RUN_CYCLES = 150             # the deck runs this many cycles after rst falls
+GROSS_BAND = 0.05            # V of v2: a decision against this much is a gross error
 LIMIT_DB = 50.0
 
-COLUMNS = ["phi2", "rst", "bs", "gs", "p1", "v1d", "v2d", "vddp", "isup", "vinfs", "fsr"]
+COLUMNS = ["phi2", "rst", "bs", "gs", "p1", "v1d", "v2d", "v1c", "v2c", "vcmn", "vddp", "isup",
+           "vinfs", "fsr"]
 EDGE_COLUMNS = ["evo", "evx", "evoc"]
 
 
@@ -38,6 +40,10 @@ def figures(d, e):
     # the decision of cycle n: p1's last rise before cycle n's p2
     p1_rises = m.crossings(t, d["p1"], DECISION_LEVEL * vdd, +1)
     held = m.sample_at(t, d["v2d"], m.last_before(p1_rises[p1_rises > fall], edges))
+    # common mode at rst's fall against its mean over the settled window: has the cmfb settled
+    settled = (t >= t0) & (t <= t1)
+    cm_step = {k: abs(float(m.sample_at(t, d[k] - d["vcmn"], [fall])[0])
+                      - float(np.mean(d[k][settled] - d["vcmn"][settled]))) for k in ("v1c", "v2c")}
     eneg, epos = m.sweep_edges(e["evo"], e["evx"], e["evoc"], LIMIT_DB)
     margins = {
         "v1": m.swing_margin(eneg, epos, d["v1d"][run]),
@@ -50,8 +56,10 @@ def figures(d, e):
         "engages": m.count_rises(np.concatenate([[-1], gsb])),
         "gs_cycles": int((gsb > 0).sum()),
         "decision_errors": m.decision_errors(held, bits),
+        "gross_errors": m.decision_errors(held, bits, band=GROSS_BAND),
         "v1_peak_mv": 1e3 * float(abs(d["v1d"][run]).max()),
         "v2_peak_mv": 1e3 * float(abs(d["v2d"][run]).max()),
+        "cm_step_mv": 1e3 * m.worst(cm_step, "max")[1],
         "power_mw": 1e3 * m.mean_power(t, d["vddp"], d["isup"], t0, t1),
         "edge_neg_mv": 1e3 * eneg,
         "edge_pos_mv": 1e3 * epos,

@@ -196,9 +196,13 @@ def test_mod_dc_figures_positive(cases):
     f = mod_dc.figures(*load(cases, "pos"))
     assert f["decoded_fs"] == pytest.approx(0.897, abs=0.01)
     assert f["err_pct"] < 1.0
-    assert f["engages"] == 2             # cycles 105-106 and 150
+    assert f["engages"] == 2             # cycles 105-106 and 140
     assert f["gs_cycles"] == 3
-    assert f["decision_errors"] == 2     # cycles 30 and 235
+    assert f["decision_errors"] == 2     # cycles 3 and 144; 1 is inside the 5 mV band
+    assert f["gross_errors"] == 1        # cycle 144 alone is against 50 mV or more
+    # v1's common mode 30 mV off at rst's fall, v2's 15 mV the other way, both settled by the
+    # window, which opens 15 cycles (5.9 time constants) later
+    assert f["cm_step_mv"] == pytest.approx(30, abs=0.5)
     assert f["power_mw"] == pytest.approx(1.8 * 0.8, rel=0.01)
     assert f["edge_pos_mv"] == pytest.approx(1e3 * make_cases.edge(make_cases.VK_POS), abs=10)
     assert f["edge_neg_mv"] == pytest.approx(-1e3 * make_cases.edge(make_cases.VK_NEG), abs=10)
@@ -215,6 +219,7 @@ def test_mod_dc_figures_negative(cases):
     assert f["engages"] == 1                                     # high from the first cycle
     assert f["gs_cycles"] == 1
     assert f["decision_errors"] == 0
+    assert f["gross_errors"] == 0
 
 
 def test_mod_dc_edges_fail_on_a_moving_common_mode(cases):

@@ -35,7 +35,8 @@ def ideal_bits(u, n, x1=0.0, x2=0.0):
     return np.array(ys), np.array(x1s), np.array(x2s)
 
 
-def record(path, u, fsr, vdd=1.8, ncyc=252, rst_cycles=10, gs_on=(), flips=(), i_mean=0.8e-3):
+def record(path, u, fsr, vdd=1.8, ncyc=162, rst_cycles=10, gs_on=(), flips=(), i_mean=0.8e-3,
+           cm_rst=0.03):
     pts = 16                                  # points a cycle
     i = np.arange(ncyc * pts)
     t = i * (T / pts)
@@ -61,7 +62,12 @@ def record(path, u, fsr, vdd=1.8, ncyc=252, rst_cycles=10, gs_on=(), flips=(), i
     v2d = x2s[k] / 3
     isup = i_mean * (1 + 0.5 * np.sin(2 * np.pi * t / T))    # mean is i_mean over whole cycles
     vddp = np.full_like(t, vdd)
+    # common modes: cm_rst above vcm at rst's fall on v1, half of it on v2, decaying with a
+    # 1 us time constant after it
+    decay = np.exp(-np.maximum(t - t_rst, 0.0) / 1e-6)
+    vcmn = np.full_like(t, 0.8)
     cols = {"phi2": phi2, "rst": rst, "bs": bs, "gs": gs, "p1": p1, "v1d": v1d, "v2d": v2d,
+            "v1c": vcmn + cm_rst * decay, "v2c": vcmn - 0.5 * cm_rst * decay, "vcmn": vcmn,
             "vddp": vddp, "isup": isup, "vinfs": np.full_like(t, u),
             "fsr": np.full_like(t, fsr * vdd)}
     write(path, "time", t, cols)
@@ -90,9 +96,11 @@ def write(path, scale, x, cols):
 
 def main():
     # 0.9 FS (0.897, offset from the exact fraction as the benches' own inputs are not):
-    # gain state high on cycles 105, 106 and 150: two engages, three cycles; wrong decisions
-    # on cycles 30 and 235 (outside the settled window)
-    record(os.path.join(HERE, "mod_dc_pos.dat"), 0.897, 0, gs_on=(105, 106, 150), flips=(30, 235))
+    # gain state high on cycles 105, 106 and 140: two engages, three cycles; wrong decisions
+    # outside the settled window on cycles 1 (v2 held at 0, inside the 5 mV band), 3 (-8.6 mV)
+    # and 144 (520 mV)
+    record(os.path.join(HERE, "mod_dc_pos.dat"), 0.897, 0, gs_on=(105, 106, 140),
+           flips=(1, 3, 144))
     # -0.9 FS, gain state high on the first cycle only: one engage, one cycle; no wrong decision
     record(os.path.join(HERE, "mod_dc_neg.dat"), -0.903, 1, gs_on=(1,))
     edge_record(os.path.join(HERE, "edge.dat"))
