@@ -39,6 +39,8 @@ signoff: layout
 	  signoff run -j $$j $$c > build/logs/$$n.log 2>&1 || status=1; \
 	  echo "=== $$c: $$(( $$(date +%s) - s )) s"; done; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "=== signoff run $$c"; cat build/logs/$$n.log; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "=== $$c: the benches' run time as a sum ($$j at a time)"; \
+	  $(PYTHON) tools/ci_budget.py build/signoff/$$n/spec $$j || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
