@@ -125,38 +125,161 @@ let fsr = v(fsrc)
 set wr_singlescale
 set wr_vecnames
 wrdata mod_dc.dat phi2 rst bs gs p1 v1d v2d v1c v2c vcmn vddp isup vinfs fsr
-* edge probe: bisect the cmfb hold to an output common mode of vcm; the unpowered modulator
-* fails plain newton at every dc point, so go straight to gmin stepping; the default reltol, since
-* the edge is read from differences of microvolts at x
+* edge probe: trim the cmfb hold to an output common mode of vcm, then a coarse sweep and a fine
+* window about each 50 dB edge; the unpowered modulator fails plain newton at every dc point, so go
+* straight to gmin stepping; the default reltol, since the edge is read from differences of
+* microvolts at x
 option noopiter reltol=1e-3
 let vcmv = @ve_cm[dc]
 set vcms = "$&vcmv"
-let blo = 0
 let bhi = @ve_sup[dc]
-set blo = "$&blo"
-set bhi = "$&bhi"
-repeat 24
-  let bm = ($blo + $bhi)/2
+set ba = 0
+set bb = "$&bhi"
+set ka = 0
+set kb = 0
+* four halvings of 0..vdd, to where voc(bl) is steep
+repeat 4
+  let bm = ($ba + $bb)/2
   set bm = "$&bm"
   alter @ve_bl[dc] = $bm
   op
-  let voc = (v(e_op) + v(e_on))/2
-  if voc gt $vcms
-    set blo = $bm
+  let fm = (v(e_op) + v(e_on))/2 - $vcms
+  set fm = "$&fm"
+  if fm gt 0
+    set ba = $bm
+    set fa = $fm
+    set ka = 1
   else
-    set bhi = $bm
+    set bb = $bm
+    set fb = $fm
+    set kb = 1
   end
 end
-let vocerr = abs(voc - $vcms)
-if vocerr gt 5e-3
-  echo "error: the edge probe's output common mode is" $&vocerr "V off vcm after the trim"
+if $ka eq 0
+  alter @ve_bl[dc] = $ba
+  op
+  let fm = (v(e_op) + v(e_on))/2 - $vcms
+  set fa = "$&fm"
+end
+if $kb eq 0
+  alter @ve_bl[dc] = $bb
+  op
+  let fm = (v(e_op) + v(e_on))/2 - $vcms
+  set fb = "$&fm"
+end
+if $fa le 0 or $fb ge 0
+  echo "error: the cmfb hold does not bracket vcm at the edge probe's output"
   quit 1
 end
-* vo = 100 vd plus offset, 20 mv steps to +-1.5 v (10 mv steps move the edge 2 mv)
-dc ve_dm -15m 15m 200u
+* illinois: regula falsi, halving a stale end; a mv of voc moves the edges 1.5 mv
+set side = 0
+set trimmed = 0
+repeat 40
+  let bc = ($ba*$fb - $bb*$fa)/($fb - $fa)
+  set bc = "$&bc"
+  alter @ve_bl[dc] = $bc
+  op
+  let fc = (v(e_op) + v(e_on))/2 - $vcms
+  set fc = "$&fc"
+  if abs(fc) lt 50u
+    set trimmed = 1
+    break
+  end
+  if fc gt 0
+    set ba = $bc
+    set fa = $fc
+    if $side eq 1
+      let h = $fb/2
+      set fb = "$&h"
+    end
+    set side = 1
+  else
+    set bb = $bc
+    set fb = $fc
+    if $side eq -1
+      let h = $fa/2
+      set fa = "$&h"
+    end
+    set side = -1
+  end
+end
+if $trimmed eq 0
+  echo "error: the edge probe's output common mode is not within 50 uV of vcm after 40 trim steps"
+  quit 1
+end
+* coarse: 3 mv steps, about 250 mv of vo; each edge first estimated where the secant gain
+* crosses 50 db (within 0.2 mv of vd)
+dc ve_dm -15m 15m 3m
 let evo = v(e_op) - v(e_on)
 let evx = v(e_xp) - v(e_xn)
 let evoc = (v(e_op) + v(e_on))/2
 wrdata edge.dat evo evx evoc
+let nc = length(evo)
+let ve = -15m + 3m*vector(nc)
+let g = vector(nc - 1)
+let vm = vector(nc - 1)
+let k = 0
+while k lt nc - 1
+  let g[k] = 20*log10(abs((evo[k+1] - evo[k])/(evx[k+1] - evx[k])))
+  let vm[k] = (ve[k+1] + ve[k])/2
+  let k = k + 1
+end
+let k0 = floor((nc - 1)/2)
+if g[k0] lt 50
+  echo "error: the edge probe's gain is below 50 dB at mid-swing"
+  quit 1
+end
+let k = k0
+while k gt 0
+  if g[k-1] lt 50
+    break
+  end
+  let k = k - 1
+end
+if k eq 0
+  echo "error: the edge probe's gain never fell to 50 dB on the negative side"
+  quit 1
+end
+let en = vm[k] + (g[k] - 50)/(g[k] - g[k-1])*(vm[k-1] - vm[k])
+let k = k0
+while k lt nc - 2
+  if g[k+1] lt 50
+    break
+  end
+  let k = k + 1
+end
+if k eq nc - 2
+  echo "error: the edge probe's gain never fell to 50 dB on the positive side"
+  quit 1
+end
+let ep = vm[k] + (g[k] - 50)/(g[k] - g[k+1])*(vm[k+1] - vm[k])
+* windows: 17 points of the 200 uv grid from -15 mv about each estimate, 12 about a crossing for
+* the fit; vo = 100 vd, so 20 mv steps (10 mv steps move the edge 2 mv)
+let wn = -15m + 200u*floor((en + 15m)/200u + 0.5)
+let wp = -15m + 200u*floor((ep + 15m)/200u + 0.5)
+let wna = wn - 1.6m
+let wnb = wn + 1.6m
+let wpa = wp - 1.6m
+let wpb = wp + 1.6m
+if wna lt -15m
+  let wna = -15m
+end
+if wpb gt 15m
+  let wpb = 15m
+end
+set wna = "$&wna"
+set wnb = "$&wnb"
+set wpa = "$&wpa"
+set wpb = "$&wpb"
+dc ve_dm $wna $wnb 200u
+let evo = v(e_op) - v(e_on)
+let evx = v(e_xp) - v(e_xn)
+let evoc = (v(e_op) + v(e_on))/2
+wrdata edge_neg.dat evo evx evoc
+dc ve_dm $wpa $wpb 200u
+let evo = v(e_op) - v(e_on)
+let evx = v(e_xp) - v(e_xn)
+let evoc = (v(e_op) + v(e_on))/2
+wrdata edge_pos.dat evo evx evoc
 .endc
 .end

@@ -221,6 +221,68 @@ def sweep_edges(vo, vx, voc, limit_db=50.0, cm_drift_max=0.05):
     return edge_neg, edge_pos
 
 
+def window_edges(coarse, neg, pos, limit_db=50.0, cm_drift_max=0.05, span=5):
+    """50 dB clipping edges from a coarse sweep and a fine window about each edge, each a
+    (vo, vx, voc) triple of an OTA whose CMFB control is held. Each edge is gain_edges' crossing,
+    found in its window from a fit over `span` samples each side, walking outward from the
+    window's inner end. Fails where the coarse sweep's secant gain is below limit_db at
+    mid-swing or between mid-swing and a window, where a window does not hold its crossing with
+    a fit's samples on both sides, or where the output common mode moves more than cm_drift_max
+    inside the edges from its value at mid-swing."""
+    cvo, cvx, cvoc = (np.asarray(a, float) for a in coarse)
+    if not cvo.shape == np.shape(cvx) == cvoc.shape or cvo.size < 3:
+        raise MeasureError("window_edges: the coarse sweep needs three or more equal-length "
+                           "samples")
+    order = np.argsort(cvo)
+    cvo, cvx, cvoc = cvo[order], np.asarray(cvx, float)[order], cvoc[order]
+    dvx = np.diff(cvx)
+    with np.errstate(divide="ignore"):
+        secant = np.where(dvx == 0, math.inf, np.abs(np.diff(cvo) / np.where(dvx == 0, 1, dvx)))
+    sdb = 20 * np.log10(np.maximum(secant, 1e-30))
+    smid = (cvo[1:] + cvo[:-1]) / 2
+    mid = int(np.argmin(np.abs(smid)))
+    if sdb[mid] < limit_db:
+        raise MeasureError(f"window_edges: {sdb[mid]:.1f} dB at mid-swing, below {limit_db} dB")
+    edges = []
+    for step, (vo, vx, voc) in ((-1, neg), (+1, pos)):
+        side = "negative" if step < 0 else "positive"
+        vo = np.asarray(vo, float)
+        if np.shape(voc) != vo.shape:
+            raise MeasureError(f"window_edges: the {side} window's vo and voc differ in length")
+        centres, gains = incremental_gain(vo, vx, span)
+        gdb = 20 * np.log10(np.maximum(gains, 1e-30))
+        if step < 0:
+            centres, gdb = centres[::-1], gdb[::-1]
+        if step * centres[0] <= 0:
+            raise MeasureError(f"window_edges: the {side} window does not lie on its side")
+        if gdb[0] < limit_db:
+            raise MeasureError(f"window_edges: the {side} window starts beyond the edge "
+                               f"({gdb[0]:.1f} dB at its inner end)")
+        below = np.nonzero(gdb < limit_db)[0]
+        if below.size == 0:
+            raise MeasureError(f"window_edges: the gain never fell to {limit_db} dB in the "
+                               f"{side} window")
+        j = int(below[0])
+        i = j - 1
+        f = (gdb[i] - limit_db) / (gdb[i] - gdb[j])
+        edge = centres[i] + f * (centres[j] - centres[i])
+        between = (step * smid > step * smid[mid]) & (step * smid < step * centres[0])
+        if np.any(sdb[between] < limit_db):
+            raise MeasureError(f"window_edges: the gain fell below {limit_db} dB between "
+                               f"mid-swing and the {side} window")
+        edges.append((edge, vo, np.asarray(voc, float)))
+    (edge_neg, nvo, nvoc), (edge_pos, pvo, pvoc) = edges
+    vo_all = np.concatenate([cvo, nvo, pvo])
+    voc_all = np.concatenate([cvoc, nvoc, pvoc])
+    inside = (vo_all >= edge_neg) & (vo_all <= edge_pos)
+    ref = cvoc[int(np.argmin(np.abs(cvo)))]
+    drift = float(np.max(np.abs(voc_all[inside] - ref)))
+    if drift > cm_drift_max:
+        raise MeasureError(f"output common mode moved {1e3 * drift:.0f} mV inside the edges "
+                           f"(limit {1e3 * cm_drift_max:.0f} mV): the held CMFB is no model")
+    return edge_neg, edge_pos
+
+
 def count_rises(states):
     """Number of 0 -> 1 changes between consecutive samples of a +1/-1 (or 0/1) sequence."""
     s = np.asarray(states) > 0

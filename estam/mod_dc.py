@@ -1,7 +1,8 @@
 """Figures of benches/mod_dc.sp (and the cycle timing that benches/mod_swing.sp shares).
 
-Run by signoff after the deck as `python3 -m estam.mod_dc`; reads mod_dc.dat and edge.dat in
-$SIGNOFF_DIR and prints `name = number` lines, or exits non-zero with the reason.
+Run by signoff after the deck as `python3 -m estam.mod_dc`; reads mod_dc.dat, edge.dat,
+edge_neg.dat and edge_pos.dat in $SIGNOFF_DIR and prints `name = number` lines, or exits non-zero
+with the reason.
 """
 import sys
 
@@ -21,11 +22,12 @@ LIMIT_DB = 50.0
 COLUMNS = ["phi2", "rst", "bs", "gs", "p1", "v1d", "v2d", "v1c", "v2c", "vcmn", "vddp", "isup",
            "vinfs", "fsr"]
 EDGE_COLUMNS = ["evo", "evx", "evoc"]
+EDGE_FILES = ["edge.dat", "edge_neg.dat", "edge_pos.dat"]   # coarse sweep, windows
 
 
-def figures(d, e):
+def figures(d, e, e_neg, e_pos):
     """All of the bench's figures from the transient's columns d and the edge probe's DC
-    sweep e. Returns a dict."""
+    sweeps: the coarse sweep e and the windows e_neg, e_pos about each edge. Returns a dict."""
     t = d["time"]
     vdd = float(d["vddp"][-1])
     vth = vdd / 2
@@ -44,7 +46,8 @@ def figures(d, e):
     settled = (t >= t0) & (t <= t1)
     cm_step = {k: abs(float(m.sample_at(t, d[k] - d["vcmn"], [fall])[0])
                       - float(np.mean(d[k][settled] - d["vcmn"][settled]))) for k in ("v1c", "v2c")}
-    eneg, epos = m.sweep_edges(e["evo"], e["evx"], e["evoc"], LIMIT_DB)
+    eneg, epos = m.window_edges(*[(x["evo"], x["evx"], x["evoc"]) for x in (e, e_neg, e_pos)],
+                                LIMIT_DB)
     margins = {
         "v1": m.swing_margin(eneg, epos, d["v1d"][run]),
         "v2": m.swing_margin(eneg, epos, d["v2d"][run]),
@@ -68,4 +71,5 @@ def figures(d, e):
 
 
 if __name__ == "__main__":
-    sys.exit(post.run("mod_dc.dat", COLUMNS, figures, more=[("edge.dat", EDGE_COLUMNS)]))
+    more = [(f, EDGE_COLUMNS) for f in EDGE_FILES]
+    sys.exit(post.run("mod_dc.dat", COLUMNS, figures, more=more))

@@ -32,8 +32,10 @@ def cases():
 
 
 def load(cases, key, edge="edge"):
+    root, ext = os.path.splitext(cases[edge])
     return (m.read_wrdata(cases[key], mod_dc.COLUMNS),
-            m.read_wrdata(cases[edge], mod_dc.EDGE_COLUMNS))
+            *[m.read_wrdata(p, mod_dc.EDGE_COLUMNS)
+              for p in (cases[edge], f"{root}_neg{ext}", f"{root}_pos{ext}")])
 
 
 # --- decoding ---------------------------------------------------------------------------
@@ -269,6 +271,12 @@ def test_mod_dc_main_fails_without_data(tmp_path):
     r = subprocess.run([sys.executable, "-m", "estam.mod_dc"], cwd=ROOT, env=env,
                        capture_output=True, text=True)
     assert r.returncode != 0 and "edge.dat" in r.stderr and "=" not in r.stdout
+    # the coarse sweep but no windows
+    make_cases.edge_record(str(tmp_path / "edge.dat"))
+    (tmp_path / "edge_neg.dat").unlink()
+    r = subprocess.run([sys.executable, "-m", "estam.mod_dc"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode != 0 and "edge_neg.dat" in r.stderr and "=" not in r.stdout
 
 
 def test_cycles_after_reset():

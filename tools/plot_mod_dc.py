@@ -18,8 +18,8 @@ from estam import mod_dc           # noqa: E402
 
 def main(run_dir, out, caption):
     d = m.read_wrdata(os.path.join(run_dir, "mod_dc.dat"), mod_dc.COLUMNS)
-    e = m.read_wrdata(os.path.join(run_dir, "edge.dat"), mod_dc.EDGE_COLUMNS)
-    f = mod_dc.figures(d, e)
+    e = [m.read_wrdata(os.path.join(run_dir, n), mod_dc.EDGE_COLUMNS) for n in mod_dc.EDGE_FILES]
+    f = mod_dc.figures(d, *e)
     t = d["time"]
     vth = d["vddp"][-1] / 2
     _, edges = m.cycles_after_reset(t, d["rst"], d["phi2"], vth, mod_dc.RUN_CYCLES)

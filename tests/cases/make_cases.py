@@ -3,8 +3,8 @@
 Each record is what benches/mod_dc.sp writes with wrdata, made here from an ideal loop:
   x1 += (u - y)/2,  x2 += x1/2 - y/2,  y = sign(x2)
 with v1 = (2/7) x1 and v2 = x2/3, ideal clocks, a gain state that is high on chosen cycles,
-wrong decisions on chosen cycles, a supply current of known mean, and (edge.dat) the edge
-probe's DC sweep of an OTA with a known gain curve:
+wrong decisions on chosen cycles, a supply current of known mean, and (edge.dat,
+edge_neg.dat, edge_pos.dat) the edge probe's DC sweeps of an OTA with a known gain curve:
   A(vo) = A0 / (1 + (vo / vk)^4)  (vk differs on each side)
 so that the 50 dB edges are known in closed form: vo = vk (A0/316.23 - 1)^(1/4).
 """
@@ -75,8 +75,10 @@ def record(path, u, fsr, vdd=1.8, ncyc=162, rst_cycles=10, gs_on=(), flips=(), i
 
 
 def edge_record(path, cm_bow=0.0):
-    """The edge probe's DC sweep: vo from -1.1 to +1.1 V, vx = integral of dvo / A(vo), and an
-    output common mode that bows by cm_bow at the ends."""
+    """The edge probe's sweeps as the deck writes them: a coarse sweep of vo from -1.1 to +1.1 V
+    (path) and a 17-sample window of the fine sweep about each edge (path with _neg and _pos
+    before its extension); vx = integral of dvo / A(vo), and an output common mode that bows by
+    cm_bow at the ends."""
     vd = np.linspace(-18e-3, 18e-3, 361)
     vo = np.linspace(-1.1, 1.1, vd.size)
     vk = np.where(vo >= 0, VK_POS, VK_NEG)
@@ -84,7 +86,14 @@ def edge_record(path, cm_bow=0.0):
     vx = np.concatenate([[0.0], np.cumsum(np.diff(vo) / a[1:])])
     vx -= np.interp(0.0, vo, vx)
     voc = 0.8 + cm_bow * (vo / 1.1) ** 2
-    write(path, "v-sweep", vd, {"evo": vo, "evx": vx, "evoc": voc})
+    cols = {"evo": vo, "evx": vx, "evoc": voc}
+    coarse = slice(None, None, 30)                     # 13 samples, 183 mV apart
+    write(path, "v-sweep", vd[coarse], {k: v[coarse] for k, v in cols.items()})
+    root, ext = os.path.splitext(path)
+    for side, e in (("neg", -edge(VK_NEG)), ("pos", edge(VK_POS))):
+        c = int(np.argmin(np.abs(vo - e)))
+        win = slice(c - 8, c + 9)
+        write(f"{root}_{side}{ext}", "v-sweep", vd[win], {k: v[win] for k, v in cols.items()})
 
 
 def write(path, scale, x, cols):

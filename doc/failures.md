@@ -356,3 +356,56 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   past 34 (x2 about 5.9 against about 3.5 in the ideal loop from the reset state). Open: the cause
   (start-up from rst, loop gain or leak) is not found; 0.92 FS is beyond the rows' 0.9 FS, and
   the resized OTA's edge at ss_hot is +-693 mV.
+
+## Modulator runs at two-thirds of their cost (benches/mod_dc.sp, benches/mod_swing.sp)
+
+- **A false swing miss at ff_cold, 1.62 V, -0.9 FS, +-0.5 V (R22).** Cause: the decks' trtol 20
+  stepped over the comparator's regeneration; the bit came out +1 with v2 held at -405 mV, x1
+  took a full wrong step and v2 ran to -1.373 V. Fix: chgtol 1e-15 in every modulator deck. The
+  same case now: v2 peak 584.6 mV, swing margin +337.5 mV, no decision against 50 mV or more
+  (`signoff sim signoff/estam.toml mod_dc --corner ff_cold --at vdd=1.62 --at fsr=0 --at
+  vin_fs=-0.9`, 2026-12-24). mod_dc prints `gross_errors`, the decisions against a held v2 of
+  50 mV or more, and four project rows hold it at 0 on every run the locked rows make.
+- **A run cost 116,000 Newton iterations at tt and 176,000 at ff_cold, 1.98 V (R21, R25, R26).**
+  Causes: 10 us of rst and 240 cycles, of which the settled window used 128; two transistor
+  flip-flops as the load of bs and gs. Fixes: rst 3 us after the supply ramp; 150 cycles with
+  the settled window from cycle 15; bs and gs loaded by the flip-flop's D-pin capacitance from
+  its Liberty (1.68 fF) and 10 fF of wire; abstol 1 nA and a 40 ns largest step, which keep
+  every decision of 0.1 nA and 20 ns (same bits, decoded value, engages and cycles with Cx at
+  tt; v2's peak within 1 mV). Counts from `rusage all`, one run alone or with up to three others
+  on the machine, `signoff sim signoff/estam.toml mod_dc --corner C --at ...`:
+
+  | deck | case | accepted / rejected points | Newton iterations | decoded (FS) | decision errors |
+  |---|---|---|---|---|---|
+  | chgtol 1e-15, abstol 0.1 nA, 20 ns | tt, 1.8 V, +0.9 FS, +-0.5 V | 17,649 / 2,015 | 83,782 | 0.89567 | 3 |
+  | the same, 40 ns largest step | the same | 16,698 / 2,028 | 82,867 | 0.89567 | 3 |
+  | the same, abstol 1 nA, 20 ns | the same | 16,452 / not kept | 79,745 | 0.89567 | 3 |
+  | abstol 1 nA, 40 ns (now) | the same | 15,487 / 1,435 | 78,649 | 0.89567 | 3 |
+  | now | ff_cold, 1.98 V, +0.9 FS, +-0.5 V | 16,211 / 1,902 | 92,554 | 0.89519 | 1 |
+  | now | ff_cold, 1.62 V, +0.9 FS, +-0.5 V | 15,588 / 1,670 | 83,085 | 0.89711 | 0 |
+  | now | ss_cold, 1.62 V, -0.9 FS, +-1.0 V | 18,172 / 2,161 | 97,131 | -0.89711 | 0 |
+  | now | ss_cold, 1.62 V, +0.5 FS, +-0.5 V | 17,825 / 2,140 | 96,709 | 0.49952 | 1 |
+
+  Tried and dropped: chgtol 3e-15 (77,441 iterations, but a decision against 50 mV or more at
+  tt); trtol 40 (74,342, but another bitstream: decoded 0.89519, v2 peak 491 mV against 457).
+- **How long rst must be.** The supply ramp with rst held for 8 us after it, at ss_cold and
+  ff_cold: the bias lines settle within 2 mV of their final level 0.5-2.5 us after the ramp (apart
+  from spikes at the clock edges); the integrators' output
+  common mode, which starts near 1.37 V, is 80-115 mV above its final level 2 us after the ramp
+  and 18-37 mV 3 us after it, and settles fully by about 5 us (a time constant of about 1.3 us
+  in the SC CMFB). rst falls 3 us after the ramp, the architecture's limit; mod_dc prints
+  `cm_step_mv`, the change of each integrator's output common mode from rst's fall to its mean
+  over the settled window: 26-37 mV in the runs above, against output swings of +-0.5 V, and
+  settled before the window opens at cycle 15.
+- **The edge probe's DC part cost 11-29 s of every modulator run.** Cause: under `noopiter`
+  every `op` and every DC point runs a full gmin stepping (40-105 Newton iterations each), and
+  the probe made 24 ops of bisection and 151 sweep points. Fix: the CMFB hold trimmed by four
+  halvings and then regula falsi (Illinois) to 50 uV of VCM (7-12 ops); a coarse sweep of 11
+  points locates each 50 dB edge by its secant gain, and a window of 17 points on the landed
+  200 uV grid about each edge gives the edge by the same fit as before
+  (`estam.measure.window_edges`). Edges within 0.06 mV of the landed method at tt 1.8 and 1.62 V,
+  ss_hot, ss_cold, ff_cold 1.98 and 1.62 V; 2.7-3.3 times fewer iterations (tt: 9,708 -> 2,950);
+  about 5 s in place of 21 s at tt, the transient unchanged (78,649 iterations). Tried and
+  dropped: plain Newton for the sweep (the unpowered modulator fails it at every point: 23,828
+  iterations against 8,577), rshunt, gminfactor, a servo source for the trim (a false solution
+  with the hold at 1,315 V).
