@@ -1,8 +1,9 @@
 Design review
 =============
 
-Each finding of the plan's review (R0-R10), of the second review of the plan (cases 1-3) and of
-the review of the first transistor modulator (R11-R20), and of the project's own runs (F1-F3), with its severity, the fix or the reason
+Each finding of the plan's review (R0-R10), of the second review of the plan (cases 1-3), of
+the review of the first transistor modulator (R11-R20), of the review of the corners and the drawn
+second integrator (R21-R26), and of the project's own runs (F1-F3), with its severity, the fix or the reason
 for none, and the test or run here that covers it. "Schematic" is the kit's transistors, MIM
 capacitors and poly resistors with estimated wire loads; "extracted" is the drawn second
 integrator's netlist from Magic with its capacitance. "CI" is the whole ``signoff run`` whose
@@ -172,6 +173,46 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - low
      - three to four words are discarded after a range change
      - not covered yet: the datasheet and the decimator come with the next milestone
+   * - R21
+     - CI runs past what it can afford: 6,637 and 7,021 s of CI's 7,200
+     - high
+     - runs of 3 us of rst and 150 cycles (R25, R26) at two-thirds of the iterations;
+       ``tools/jobs.py`` measures 1, 2, 4 and 8 simulations side by side on the machine at hand
+       and ``make signoff`` runs the configurations one after the other with the count of the
+       highest throughput; ``.ci/run`` prints its wall time, ``make signoff`` each
+       configuration's and the benches' time as a sum (``tools/ci_budget.py``)
+     - ``tests/test_jobs.py``, ``tests/test_ci_budget.py``; the README's CI budget, from CI
+   * - R22
+     - One simulated misdecision gave a false swing miss (ff_cold, 1.62 V, -0.9 FS: v2 to -1.373 V)
+     - high
+     - chgtol 1e-15 in every modulator deck; ``mod_dc.gross_errors`` (decisions against a held v2
+       of 50 mV or more) held at 0 by four project rows on every run the locked rows make
+     - rows gross_errors, gross_errors_low_supply, gross_errors_half_scale,
+       gross_errors_half_offset and swing_low_supply at ff_cold, CI;
+       ``tests/test_measure.py::test_mod_dc_figures_positive``
+   * - R23
+     - Small decision errors remain with decisions resolved (8-21 mV)
+     - medium
+     - R23_FIX
+     - R23_COVER
+   * - R24
+     - signoff ran the slow corners' swing inputs twice (8 of 56 modulator runs)
+     - low
+     - the locked swing row written twice: swing_low_supply at tt and ff_cold, 1.62 V;
+       swing_low_supply_slow on dc_error's runs at the slow corners
+     - CI: 48 modulator runs and the stretch row's one
+   * - R25
+     - The bench's two transistor flip-flops cost 15 % of every run
+     - low
+     - bs and gs loaded by the kit flip-flop's D-pin capacitance from its Liberty (1.68 fF) and
+       10 fF of wire
+     - ``benches/mod_dc.sp``, ``benches/mod_swing.sp``; counts in the failure notes
+   * - R26
+     - The settled window from cycle 100 cost 100 cycles a run
+     - low
+     - the settled window from cycle 15 to 142, runs of 150 cycles; swing peaks and engages still
+       from rst's fall
+     - ``estam.measure.settled_window``, ``tests/test_measure.py``; dc_error, CI
    * - F1
      - At the crossings with R and C high the extracted second integrator's bandwidth at lowgain 2
        is 21.3 MHz (ff) and 21.9 MHz (tt), against 25

@@ -409,3 +409,28 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   dropped: plain Newton for the sweep (the unpowered modulator fails it at every point: 23,828
   iterations against 8,577), rshunt, gminfactor, a servo source for the trim (a false solution
   with the hold at 1,315 V).
+
+## Comparator in the running loop (benches/comp_kick.sp)
+
+- **Small decisions against the held v2 remain with chgtol 1e-15 (R23).** A bench with two
+  slices of the v2 node (the extracted int2, the window detector and wiring, each with its own
+  feeds; the comparator clocked in one and held in the other; v1 and the bit from the bench)
+  at tt and tt 1.62 V, once with the decks' options and once with gear at reltol 1e-5
+  (`signoff sim signoff/estam.toml comp_kick --corner tt`, 2026-12-24). Two causes. The
+  simulator: under trap with trtol 20 and chgtol 1e-15, 22 of 105 decisions at tt went against
+  v2 (up to 24.7 mV; under gear 10, up to 11.4 mV), and a descending staircase came out
+  inverted. The circuit: the second integrator's own p1 edge puts a glitch of +-17-18 mV on v2,
+  0.2-0.4 ns after p1 crosses half supply, which is when the comparator decides; it settles to
+  +-2 mV within 3 ns, and its sign follows the previous bit, so the threshold moves by about
+  +-10.5 mV against the previous decision (gear: -10.7 mV after -400 mV, +10.4 mV after
+  +400 mV; static offset -5.7 mV). The comparator itself has no memory (0 of 6 memory tests
+  wrong under gear) and its kickback acts after its decision (7.6 mV at the decision instant,
+  0.09 mV carried to the next held v2).
+- **A delayed evaluation made it worse in the decks.** The comparator's clock through an
+  inverter, 48 kohm of poly into 200 fF and a second inverter decided 8.9 ns after clk at tt
+  (13.8 ns at ss_cold, 6.7 at ff_cold; comp_tb right at +-1 mV at all four corners). In the
+  modulator at tt, 1.8 V, +0.9 FS it gave 5 decisions against 50 mV or more and v2 ran to
+  1.43 V. Cause: the decision left the cluster of fine steps that the p1 edge's breakpoint
+  makes, and there trtol 20 stepped over the regeneration again. Reverted. Open: a mend of the
+  glitch (at its source in int2, or a later decision) needs a time-step control that resolves
+  the latch wherever it decides; `gross_errors` stays gated at 0 and `decision_errors` printed.
