@@ -193,8 +193,12 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
    * - R23
      - Small decision errors remain with decisions resolved (8-21 mV)
      - medium
-     - R23_FIX
-     - R23_COVER
+     - both causes found (failure notes): trap steps over the latch where no breakpoint sits, and
+       the second integrator's p1 edge glitch (+-17 mV) gives a +-10.5 mV dynamic offset at tt; a
+       delayed evaluation was tried and reverted (5 gross errors under the decks' options); open,
+       on the pending list (``decision_errors``, ``comparator_offsets``)
+     - ``benches/comp_kick.sp`` at tt and tt 1.62 V, ``tests/test_comp_kick.py``;
+       ``mod_dc.decision_errors`` printed in every modulator run of CI
    * - R24
      - signoff ran the slow corners' swing inputs twice (8 of 56 modulator runs)
      - low
