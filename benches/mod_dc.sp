@@ -96,10 +96,10 @@ re_bl xe_ota.cmc e_bl 1k
 
 .save v(vcm) v(phi2) v(rst) v(bs) v(gs) v(vddp) i(vsup) v(vinfs) v(fsrc) v(xdut.p1)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(e_op) v(e_on) v(e_xp) v(e_xn)
-* chgtol resolves the latch's regeneration, which trtol 20 alone steps over; xmu 0.4 damps
-* trapezoidal ringing; abstol 1 na and the 40 ns largest step keep every decision of 0.1 na and
-* 20 ns at 5 % fewer iterations (doc/failures.md)
-.options method=trap xmu=0.4 abstol=1e-9 trtol=20 chgtol=1e-15 klu
+* chgtol 1e-16 resolves the latch's regeneration, which trtol 20 steps over with the default
+* (1e-15 still let a decision go against 58 mv at tt); xmu 0.4 damps trapezoidal ringing; abstol
+* 1 na and the 40 ns largest step keep every decision of 0.1 na and 20 ns (doc/failures.md)
+.options method=trap xmu=0.4 abstol=1e-9 trtol=20 chgtol=1e-16 klu
 .control
 * ramp, 3 us of rst, 150 cycles
 tran 40n 62.7u

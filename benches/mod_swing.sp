@@ -49,7 +49,7 @@ cgsn gsn 0 11.68f
 
 .save v(phi2a) v(rsta) v(vdda) v(gsa) v(gsn) v(bsa) v(bsn) v(xa.v2p) v(xa.v2n) v(xn.v2p) v(xn.v2n)
 * time-step control as in benches/mod_dc.sp
-.options method=trap xmu=0.4 abstol=1e-9 trtol=20 chgtol=1e-15 klu
+.options method=trap xmu=0.4 abstol=1e-9 trtol=20 chgtol=1e-16 klu
 .control
 tran 40n 62.7u
 rusage all

@@ -361,8 +361,9 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
 
 - **A false swing miss at ff_cold, 1.62 V, -0.9 FS, +-0.5 V (R22).** Cause: the decks' trtol 20
   stepped over the comparator's regeneration; the bit came out +1 with v2 held at -405 mV, x1
-  took a full wrong step and v2 ran to -1.373 V. Fix: chgtol 1e-15 in every modulator deck. The
-  same case now: v2 peak 584.6 mV, swing margin +337.5 mV, no decision against 50 mV or more
+  took a full wrong step and v2 ran to -1.373 V. Fix: chgtol in every modulator deck (1e-15,
+  then 1e-16, below). The same case with 1e-15: v2 peak 584.6 mV, swing margin +337.5 mV, no
+  decision against 50 mV or more
   (`signoff sim signoff/estam.toml mod_dc --corner ff_cold --at vdd=1.62 --at fsr=0 --at
   vin_fs=-0.9`, 2026-12-24). mod_dc prints `gross_errors`, the decisions against a held v2 of
   50 mV or more, and four project rows hold it at 0 on every run the locked rows make.
@@ -380,14 +381,32 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   | chgtol 1e-15, abstol 0.1 nA, 20 ns | tt, 1.8 V, +0.9 FS, +-0.5 V | 17,649 / 2,015 | 83,782 | 0.89567 | 3 |
   | the same, 40 ns largest step | the same | 16,698 / 2,028 | 82,867 | 0.89567 | 3 |
   | the same, abstol 1 nA, 20 ns | the same | 16,452 / not kept | 79,745 | 0.89567 | 3 |
-  | abstol 1 nA, 40 ns (now) | the same | 15,487 / 1,435 | 78,649 | 0.89567 | 3 |
-  | now | ff_cold, 1.98 V, +0.9 FS, +-0.5 V | 16,211 / 1,902 | 92,554 | 0.89519 | 1 |
-  | now | ff_cold, 1.62 V, +0.9 FS, +-0.5 V | 15,588 / 1,670 | 83,085 | 0.89711 | 0 |
-  | now | ss_cold, 1.62 V, -0.9 FS, +-1.0 V | 18,172 / 2,161 | 97,131 | -0.89711 | 0 |
-  | now | ss_cold, 1.62 V, +0.5 FS, +-0.5 V | 17,825 / 2,140 | 96,709 | 0.49952 | 1 |
+  | abstol 1 nA, 40 ns | the same | 15,487 / 1,435 | 78,649 | 0.89567 | 3 |
+  | the same | ff_cold, 1.98 V, +0.9 FS, +-0.5 V | 16,211 / 1,902 | 92,554 | 0.89519 | 1 |
+  | the same | ff_cold, 1.62 V, +0.9 FS, +-0.5 V | 15,588 / 1,670 | 83,085 | 0.89711 | 0 |
+  | the same | ss_cold, 1.62 V, -0.9 FS, +-1.0 V | 18,172 / 2,161 | 97,131 | -0.89711 | 0 |
+  | the same | ss_cold, 1.62 V, +0.5 FS, +-0.5 V | 17,825 / 2,140 | 96,709 | 0.49952 | 1 |
 
   Tried and dropped: chgtol 3e-15 (77,441 iterations, but a decision against 50 mV or more at
   tt); trtol 40 (74,342, but another bitstream: decoded 0.89519, v2 peak 491 mV against 457).
+- **chgtol 1e-15 still let a decision go against 58 mV at tt** in the CI of 5001370
+  (`mod_dc`, tt, 1.8 V, -0.9 FS, +-0.5 V, cycle 117): p1 rose in one 0.4 ns step, the p1 edge's
+  glitch moved v2 from -61.7 to -48.2 mV within it, and the bit came out +1 at -44 mV. Under
+  trap the charge tolerance of a step is trtol times chgtol (2 fC with 1e-15 and trtol 20), 0.1 V
+  or more on the latch's 10-20 fF nodes, so the regeneration can still be stepped over. Tries on
+  that case (`signoff sim` of copies of the deck at tt, 1.8 V, -0.9 FS, fsr 0, 2026-12-24):
+
+  | options | Newton iterations | decision errors | gross errors |
+  |---|---|---|---|
+  | trtol 20, chgtol 1e-15 (the CI's) | 78,201 | 4 | 1 |
+  | trtol 40, chgtol 5e-17 | 80,387 | 3 | 1 |
+  | trtol 10, chgtol 1e-15 | 117,762 | 0 | 0 |
+  | trtol 20, chgtol 1e-16 (now) | 92,370 | 0 | 0 |
+
+  chgtol 1e-16 is in both modulator decks: at tt, 1.8 V, +0.9 FS it gave 0 decision errors
+  (3 before) at 92,282 iterations, and 116,478 at ss_cold, 1.62 V, -0.9 FS, +-1.0 V: the
+  iteration budgets (80,000 at tt, 100,000 at every corner) are missed by 15-17 %, on the
+  pending list (`run_time`).
 - **How long rst must be.** The supply ramp with rst held for 8 us after it, at ss_cold and
   ff_cold: the bias lines settle within 2 mV of their final level 0.5-2.5 us after the ramp (apart
   from spikes at the clock edges); the integrators' output
