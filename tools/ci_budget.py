@@ -3,8 +3,8 @@ their share of the whole, from the run folders that signoff leaves (build/signof
 
     python3 tools/ci_budget.py build/signoff/estam/spec [JOBS]
 
-A run's seconds are those from its deck's writing (run.sp) to the last file written in its
-folder (the post script's log); with JOBS, the sum of a bench's seconds divided by JOBS is its
+A run's seconds are those from its start (run.log.cmd for a deck, command.log.cmd for a command
+bench, which signoff writes as it starts the run) to the last file written in its folder; with JOBS, the sum of a bench's seconds divided by JOBS is its
 share of the wall time when the runs fill JOBS slots.
 """
 import os
@@ -15,14 +15,17 @@ class BudgetError(Exception):
     """A run folder that cannot be timed."""
 
 
+STARTS = ("run.log.cmd", "command.log.cmd")
+
+
 def run_seconds(folder):
-    """Seconds from run.sp's writing to the newest file in the folder."""
-    deck = os.path.join(folder, "run.sp")
-    if not os.path.isfile(deck):
-        raise BudgetError(f"{folder}: no run.sp")
+    """Seconds from the run's start file to the newest file in the folder."""
+    starts = [os.path.join(folder, f) for f in STARTS if os.path.isfile(os.path.join(folder, f))]
+    if len(starts) != 1:
+        raise BudgetError(f"{folder}: need one of {', '.join(STARTS)}, found {len(starts)}")
     times = [os.path.getmtime(os.path.join(folder, f)) for f in os.listdir(folder)
              if os.path.isfile(os.path.join(folder, f))]
-    s = max(times) - os.path.getmtime(deck)
+    s = max(times) - os.path.getmtime(starts[0])
     if s <= 0:
         raise BudgetError(f"{folder}: nothing written after the deck")
     return s
