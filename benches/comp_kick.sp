@@ -19,7 +19,8 @@ rcmd vcms vcm_d 100
 rrpr vrps vrefp_r 100
 rrnr vrns vrefn_r 100
 rcmr vcms vcm_r 100
-vphi1 phi1s 0 pulse(0 {vdd} 1u 1n 1n 185n 390.625n)
+* phi1 as in benches/mod_dc.sp
+vphi1 phi1s 0 pwl(0 0 0.5n {vdd/2} 0.75n {0.75*vdd} 1n {vdd} 1.25n {vdd} 1.5n {vdd} 2n {vdd} 186n {vdd} 187n 0 390.625n 0) r=0 td=1u
 vphi2 phi2s 0 pulse(0 {vdd} {1u+195.3125n} 1n 1n 185n 390.625n)
 rphi1 phi1s phi1 200
 rphi2 phi2s phi2 200
@@ -364,7 +365,7 @@ cqbr qbr 0 2f
 * the same run twice: the modulator decks' tolerances, then the comparator bench's
 set wr_singlescale
 set wr_vecnames
-option method=trap xmu=0.4 reltol=1e-3 vntol=1e-6 abstol=1e-10 chgtol=1e-15 trtol=20
+option method=trap xmu=0.4 reltol=1e-3 vntol=1e-6 abstol=1e-8 chgtol=1e-14 trtol=40
 tran 20n 56.8u
 rusage all
 let tend = time[length(time) - 1]

@@ -20,7 +20,9 @@ vip inps 0 dc 0 pwl(0 {vcm + vin_fs*0.25*(1+fsr)} 1 {vcm + vin_fs*0.25*(1+fsr)})
 vin inns 0 dc 0 pwl(0 {vcm - vin_fs*0.25*(1+fsr)} 1 {vcm - vin_fs*0.25*(1+fsr)})
 rip inps inp 1k
 rin inns inn 1k
-vphi1 phi1s 0 dc 0 pulse(0 {vdd} 1u 1n 1n 185n 390.625n)
+* phi1 as the pulse it was, with corners at 0.5 and 0.75 ns on its rise and at 1.25, 1.5 and
+* 2 ns on its top: each restarts fine steps over p1's edge and the latch's regeneration
+vphi1 phi1s 0 dc 0 pwl(0 0 0.5n {vdd/2} 0.75n {0.75*vdd} 1n {vdd} 1.25n {vdd} 1.5n {vdd} 2n {vdd} 186n {vdd} 187n 0 390.625n 0) r=0 td=1u
 vphi2 phi2s 0 dc 0 pulse(0 {vdd} {1u+195.3125n} 1n 1n 185n 390.625n)
 rphi1 phi1s phi1 200
 rphi2 phi2s phi2 200
@@ -96,10 +98,9 @@ re_bl xe_ota.cmc e_bl 1k
 
 .save v(vcm) v(phi2) v(rst) v(bs) v(gs) v(vddp) i(vsup) v(vinfs) v(fsrc) v(xdut.p1)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(e_op) v(e_on) v(e_xp) v(e_xn)
-* chgtol 1e-16 resolves the latch's regeneration, which trtol 20 steps over with the default
-* (1e-15 still let a decision go against 58 mv at tt); xmu 0.4 damps trapezoidal ringing; abstol
-* 1 na and the 40 ns largest step keep every decision of 0.1 na and 20 ns (doc/failures.md)
-.options method=trap xmu=0.4 abstol=1e-9 trtol=20 chgtol=1e-16 klu
+* with the steps placed by phi1's corners, a loose trtol 40, chgtol 1e-14 and abstol 10 na keep
+* the decisions at two-thirds of the iterations; xmu 0.4 damps trapezoidal ringing (doc/failures.md)
+.options method=trap xmu=0.4 abstol=1e-8 trtol=40 chgtol=1e-14 klu
 .control
 * ramp, 3 us of rst, 150 cycles
 tran 40n 62.7u

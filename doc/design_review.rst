@@ -99,13 +99,14 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - The comparator misdecides in the running modulator (tt: 1.6-7 % of settled cycles, abs(v2)
        up to 35 mV)
      - high
-     - the simulator's, not the circuit's: trtol 20 steps over the latch's regeneration (failure
-       notes, modulator bench); chgtol 1e-15 added to trtol 20 gave 0 wrong decisions at tt in
-       the runs made and 1 at 6.7 mV at ff_cold, but at 1.4 times the iterations the whole CI was
-       on course for two hours, so CI's decks keep trtol 20 alone; the count is printed, not
-       gated (``decision_errors`` on the pending list). In the CI of 5d51483 a decision against
-       94 mV at ff_cold, 1.62 V, -0.5 FS led to one engage at half scale; after the phase
-       generator's fix (R13) the row's 16 runs gave 0 engages, with 0-10 wrong decisions a run
+     - the simulator's, not the circuit's: trap steps over the latch's regeneration (failure
+       notes, modulator bench). chgtol 1e-15, then 1e-16, cut the count but left p1's edge and
+       the decision inside one 0.4 ns step. Now phi1 has corners at 0.5 and 0.75 ns on its rise
+       and at 1.25, 1.5 and 2 ns on its top, which restart fine steps over p1's edge (at most
+       92 ps) and the latch's regeneration, with trtol 40, chgtol 1e-14 and abstol 10 nA; without
+       the top corners the latch stalled once in ``comp_kick`` at tt. In the tries (mod_dc at tt,
+       ss_cold, ff_cold; comp_kick at tt and ss_hot) no decision against 50 mV and none left
+       undecided; what remains (5-11 mV) is within the comparator's dynamic offset (R23)
      - ``mod_dc.decision_errors`` (every cycle from rst falling whose bit is not sign(v2 - Vos)
        while abs(v2 - Vos) >= 5 mV) in every modulator run; ``tests/test_measure.py``
    * - R12
@@ -185,19 +186,23 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
    * - R22
      - One simulated misdecision gave a false swing miss (ff_cold, 1.62 V, -0.9 FS: v2 to -1.373 V)
      - high
-     - chgtol 1e-15 in every modulator deck; ``mod_dc.gross_errors`` (decisions against a held v2
-       of 50 mV or more) held at 0 by four project rows on every run the locked rows make
+     - the time-step control of R11 in every modulator deck; ``mod_dc.gross_errors`` (decisions
+       against a held v2 of 50 mV or more) held at 0 by four project rows on every run the locked
+       rows make
      - rows gross_errors, gross_errors_low_supply, gross_errors_half_scale,
        gross_errors_half_offset and swing_low_supply at ff_cold, CI;
        ``tests/test_measure.py::test_mod_dc_figures_positive``
    * - R23
      - Small decision errors remain with decisions resolved (8-21 mV)
      - medium
-     - both causes found (failure notes): trap steps over the latch where no breakpoint sits, and
-       the second integrator's p1 edge glitch (+-17 mV) gives a +-10.5 mV dynamic offset at tt; a
-       delayed evaluation was tried and reverted (5 gross errors under the decks' options); open,
-       on the pending list (``decision_errors``, ``comparator_offsets``)
-     - ``benches/comp_kick.sp`` at tt and tt 1.62 V, ``tests/test_comp_kick.py``;
+     - both causes found (failure notes): the simulator (trap stepping over the latch, mended by
+       the time-step control of R11) and the circuit: the second integrator's p1 edge glitch
+       moves the threshold 7-14 mV towards the previous decision (gear: tt -10.7/+10.4, ss_hot
+       -7.5/+7.0, ss_cold -10.8/+10.0, ff_cold -14.3/+14.0 mV; no memory of its own). A delayed
+       evaluation was tried and reverted (5 gross errors under the old options). The circuit
+       cause is not mended yet: ``decision_errors`` on the pending list; the model takes the
+       offsets
+     - ``benches/comp_kick.sp`` at every corner, ``tests/test_comp_kick.py``;
        ``mod_dc.decision_errors`` printed in every modulator run of CI
    * - R24
      - signoff ran the slow corners' swing inputs twice (8 of 56 modulator runs)

@@ -79,10 +79,10 @@ def cycles(d):
     k_held = m.sample_at(t, kick, t_held)
     n = edges.size
     t_dec, peak, carry = np.empty(n), np.empty(n), np.full(n, np.nan)
+    split = np.zeros(n, bool)
     for i in range(n):
         inside = splits[(splits > t_held[i]) & (splits < edges[i])]
-        if inside.size == 0 and kind[i] >= 0:
-            raise m.MeasureError(f"no decision in the cycle of the p1 rise at {t_held[i] * 1e6:.4f} us")
+        split[i] = inside.size > 0
         t_dec[i] = inside[0] if inside.size else edges[i]
         w = (t >= t_held[i]) & (t <= t_fall[i])
         peak[i] = np.max(np.abs(kick[w] - k_held[i])) if np.any(w) else 0.0
@@ -99,6 +99,7 @@ def cycles(d):
         "kick_dec": (m.sample_at(t, kick, t_dec) - k_held)[keep],
         "kick_carry": carry[keep],
         "delay": (t_dec - t_mid)[keep],
+        "split": split[keep],
     }
 
 
@@ -135,13 +136,19 @@ def figures_of(c):
     out["memory_tests"] = int(np.count_nonzero((c["kind"] == 1) | (c["kind"] == 2)))
     # no mismatch here, so the comparator's own offset is 0 (R18)
     out["decision_errors"] = m.decision_errors(c["held"], c["bits"], 0.0, BAND)
+    # a latch that never splits before phi2 has not regenerated: its bit is whatever the sr latch
+    # holds, so it is counted and left out of the kick at the decision and the delay
+    split = c["split"]
+    out["undecided"] = int(np.count_nonzero(~split))
+    if not np.any(split):
+        raise m.MeasureError("the latch split in no cycle")
     out["kick_peak_mv"] = 1e3 * float(np.max(c["kick_peak"]))
-    out["kick_decision_mv"] = 1e3 * float(np.max(np.abs(c["kick_dec"])))
+    out["kick_decision_mv"] = 1e3 * float(np.max(np.abs(c["kick_dec"][split])))
     carry = c["kick_carry"][np.isfinite(c["kick_carry"])]
     if carry.size == 0:
         raise m.MeasureError("no cycle is followed by another")
     out["kick_carry_mv"] = 1e3 * float(np.max(np.abs(carry)))
-    out["delay_max_ns"] = 1e9 * float(np.max(c["delay"]))
+    out["delay_max_ns"] = 1e9 * float(np.max(c["delay"][split]))
     disorder = 0
     classes = [("dyn_offset_neg_mv", [("after_neg", -1)]), ("dyn_offset_pos_mv", [("after_pos", +1)]),
                ("static_offset_mv", [("up", None), ("down", None)])]

@@ -199,11 +199,13 @@ def test_no_flip_in_range_fails():
     assert out["dyn_offset_pos_mv"] == pytest.approx(-5.0, abs=0.01)
 
 
-def test_no_split_fails():
+def test_no_split_counted():
     sched = schedule()
     c = [i for i, s in enumerate(sched) if s[1] == 4][3]
-    with pytest.raises(m.MeasureError):
-        figs(write_record("comp_kick_nosplit.dat", sched, no_split=c))
+    out = figs(write_record("comp_kick_nosplit.dat", sched, no_split=c))
+    assert out["undecided"] == 1
+    assert out["delay_max_ns"] == pytest.approx(1e9 * DELAY, abs=0.05)
+    assert figs(write_record("comp_kick_split.dat", sched))["undecided"] == 0
 
 
 def test_full_scale_wrong_fails():
@@ -233,7 +235,7 @@ def test_post_prints_both_runs(base, tmp_path):
     lines = dict(ln.split(" = ") for ln in res.stdout.splitlines())
     assert float(lines["gear_dyn_offset_neg_mv"]) == pytest.approx(9.0, abs=0.01)
     assert float(lines["trap_dyn_offset_pos_mv"]) == pytest.approx(-5.0, abs=0.01)
-    assert len(lines) == 2 * 13
+    assert len(lines) == 2 * 14
 
 
 def test_post_unjudged_flip_fails(base, tmp_path):

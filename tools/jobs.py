@@ -5,7 +5,7 @@ Runs the start of a modulator run (benches/mod_dc.sp up to its control section, 
 batch, prints the table, and prints last `jobs = N`: the count of the highest throughput, the
 smaller count unless a larger one gives at least MIN_GAIN more. Run by `make signoff`.
 
-    python3 tools/jobs.py [--us 4] [--max 8] [--out build/jobs]
+    python3 tools/jobs.py [--us 30] [--max 8] [--out build/jobs]
 """
 import argparse
 import glob
@@ -101,7 +101,7 @@ def time_batch(run_dir, init, out, n):
 
 def main(argv):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--us", type=float, default=4.0, help="transient length, microseconds")
+    ap.add_argument("--us", type=float, default=30.0, help="transient length, microseconds")
     ap.add_argument("--max", type=int, default=max(COUNTS), help="largest count tried")
     ap.add_argument("--out", default="build/jobs")
     a = ap.parse_args(argv)

@@ -362,7 +362,7 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
 - **A false swing miss at ff_cold, 1.62 V, -0.9 FS, +-0.5 V (R22).** Cause: the decks' trtol 20
   stepped over the comparator's regeneration; the bit came out +1 with v2 held at -405 mV, x1
   took a full wrong step and v2 ran to -1.373 V. Fix: chgtol in every modulator deck (1e-15,
-  then 1e-16, below). The same case with 1e-15: v2 peak 584.6 mV, swing margin +337.5 mV, no
+  then 1e-16), then phi1's corners with looser tolerances (below). The same case with 1e-15: v2 peak 584.6 mV, swing margin +337.5 mV, no
   decision against 50 mV or more
   (`signoff sim signoff/estam.toml mod_dc --corner ff_cold --at vdd=1.62 --at fsr=0 --at
   vin_fs=-0.9`, 2026-12-24). mod_dc prints `gross_errors`, the decisions against a held v2 of
@@ -407,6 +407,72 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   (3 before) at 92,282 iterations, and 116,478 at ss_cold, 1.62 V, -0.9 FS, +-1.0 V: the
   iteration budgets (80,000 at tt, 100,000 at every corner) are missed by 15-17 %, on the
   pending list (`run_time`).
+- **The chgtol 1e-16 decks did not resolve p1's edge either (R11, R23).** Saved at p1: under the
+  pulse clocks the steps double from phi1's breakpoint at the start of its rise (0.1, 0.2,
+  0.4 ns), so p1's rise through half supply and the latch's decision fall inside one accepted
+  step of 0.42-0.48 ns. p1's crossing was computed at 0.70 ns after phi1 starts to rise with
+  chgtol 1e-16 (0.52 ns with 1e-15), against 0.93 ns in a reference with corners every 0.25 ns
+  on phi1's rise; the charge that the integrators move was the same in every try (`estam.steps`:
+  input seen -0.90067 to -0.90069 FS). So chgtol moved the count of wrong decisions without
+  resolving the edge. Fix: phi1's rise written with corners at 0.5 and 0.75 ns (the same ramp, so
+  the same circuit); each corner is a breakpoint and restarts fine steps, so p1 crosses half
+  supply at 0.925-0.936 ns at tt (1.15-1.17 ns at ss_hot and ss_cold, 0.75-0.95 ns at ff_cold)
+  inside steps of at most 92 ps. The latch still regenerates over steps of 33-90 ps, longer than
+  its time constant, so the decks are judged by their decisions: the count against the held v2,
+  the gross count and the decoded value. With the edge placed by the corners, the tolerances can
+  be loose. Tries at tt, 1.8 V, -0.9 FS, +-0.5 V (`signoff sim signoff/estam.toml mod_dc --corner
+  tt --at vdd=1.8 --at fsr=0 --at vin_fs=-0.9 -j 1` on copies, 2026-12-24, up to four at a
+  time; counts from `rusage all`; "step" is the largest accepted step over p1's crossing):
+
+  | phi1 | options | Newton iterations | p1 crossing, step | decision / gross errors |
+  |---|---|---|---|---|
+  | pulse | trtol 20, chgtol 1e-16, abstol 1 nA (landed) | 92,370 | 0.70 ns, 484 ps | 0 / 0 |
+  | pulse | trtol 20, chgtol 1e-15, abstol 1 nA | 78,201 | 0.52 ns, 423 ps | 4 / 1 |
+  | corners every 0.25 ns (reference) | trtol 20, chgtol 1e-16, abstol 1 nA | 117,755 | 0.931 ns, 34 ps | 1 / 0 |
+  | the same | chgtol 1e-15 | 100,241 | 0.939 ns, 44 ps | 1 / 0 |
+  | the same | chgtol 1e-14 | 85,201 | 0.955 ns, 69 ps | 0 / 0 |
+  | corner at 0.75 ns | trtol 20, chgtol 1e-15, abstol 1 nA | 87,959 | 0.71 ns, 424 ps | 0 / 0 |
+  | the same | trtol 40 | 78,259 | 0.74 ns, 313 ps | 0 / 0 |
+  | the same | xmu 0.5 | 98,598 | 0.83 ns, 294 ps | 0 / 0 |
+  | the same | abstol 10 nA | 80,820 | 0.73 ns, 393 ps | 0 / 0 |
+  | corners at 0.5 and 0.75 ns | trtol 20, chgtol 1e-15, abstol 1 nA | 92,423 | 0.925 ns, 47 ps | 1 / 0 |
+  | the same | trtol 40 | 80,227 | 0.935 ns, 75 ps | 0 / 0 |
+  | the same | trtol 40, abstol 10 nA | 71,661 | 0.931 ns, 71 ps | 0 / 0 |
+  | the same | trtol 40, abstol 10 nA, chgtol 1e-14 | 67,197 | 0.936 ns, 87 ps | 0 / 0 |
+
+  One corner at 0.75 ns is not enough: the steps grow again before p1 crosses. trtol 40 with
+  abstol 10 nA and chgtol 1e-15 was the cheapest at tt but cost 127,335 iterations at ff_cold,
+  1.98 V, +0.9 FS (7.6 a point); that case decided the options:
+
+  | options, corners at 0.5 and 0.75 ns | ff_cold, 1.98 V, +0.9 FS, +-0.5 V: iterations | points | decision / gross errors |
+  |---|---|---|---|
+  | trtol 20, chgtol 1e-15, abstol 1 nA | 106,737 | 22,105 | 0 / 0 |
+  | trtol 40, chgtol 1e-15, abstol 1 nA | 146,258 | 19,647 | 0 / 0 |
+  | trtol 20, chgtol 1e-15, abstol 10 nA | 98,631 | 18,583 | 1 / 0 |
+  | trtol 40, chgtol 1e-15, abstol 10 nA | 127,335 | 16,816 | 0 / 0 |
+  | trtol 40, chgtol 1e-14, abstol 10 nA | 83,819 | 12,912 | 0 / 0 |
+
+  Those options at the other cases tried: ff_cold, 1.62 V, -0.9 FS,
+  +-1.0 V: 71,327 iterations, 0 / 0; ss_cold, 1.62 V, -0.9 FS, +-1.0 V: 79,973, 1 / 0 (cycle 3,
+  6.8 mV, within the comparator's dynamic offset); ss_hot, 1.62 V, +0.9 FS, +-0.5 V: 70,561,
+  0 / 0. At tt: decoded -0.896154 FS, v2's peak 458.5 mV, swing margin 488.9 mV, power
+  0.987 mW (the try with chgtol 1e-15: -0.896154 FS, 458 mV, 488.7 mV, 0.987 mW). The
+  bitstreams themselves differ between options from the first cycles after rst, where v2 is near
+  0 and a decision is a tie; so the decks are compared by these counts, not bit by bit.
+- **Corners on the rise alone let the latch stall (R23).** `benches/comp_kick.sp` with those
+  options (trap pass) at tt: at 42.0165 us the latch, given 7.3 mV, did not regenerate; om - op
+  alternated in sign from step to step (+-0.07 V, steps of 0.1-0.7 ns) and decayed, the split
+  never came, and in the next cycle the bit of a correct decision on +398.6 mV was lost when p1
+  fell (read as -1: a gross error), with one more undecided cycle after it. Other decisions took
+  5 ns where gear takes 0.5 (ss_hot, ff_cold). Cause: after phi1's last corner at 1 ns the
+  steps grow under the loose tolerances while the latch is still regenerating (decisions end
+  0.3-1.2 ns after p1's crossing). Fix: three more corners on phi1's top, at 1.25, 1.5 and
+  2 ns, each restarting fine steps. comp_kick's trap pass then: tt 0 undecided, 5 decisions
+  against 5.6-7.9 mV, none against more, longest decision 0.50 ns (76,200 iterations); ss_hot
+  0 undecided, 2 against 6.3-7.0 mV, longest 0.88 ns (gear: 0.63). Those decisions are within
+  the comparator's dynamic offset, which the gear runs give as 7-14 mV (below). mod_dc with
+  the corners (now in both decks; runs as above): tt, 1.8 V, -0.9 FS: 72,685 iterations, 0 / 0;
+  ff_cold, 1.98 V, +0.9 FS: 85,997, 0 / 0; ss_cold, 1.62 V, -0.9 FS, +-1.0 V: 85,281, 0 / 0.
 - **How long rst must be.** The supply ramp with rst held for 8 us after it, at ss_cold and
   ff_cold: the bias lines settle within 2 mV of their final level 0.5-2.5 us after the ramp (apart
   from spikes at the clock edges); the integrators' output
@@ -445,6 +511,21 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   +400 mV; static offset -5.7 mV). The comparator itself has no memory (0 of 6 memory tests
   wrong under gear) and its kickback acts after its decision (7.6 mV at the decision instant,
   0.09 mV carried to the next held v2).
+- **The comparator's offsets at every corner (R23).** `signoff sim signoff/estam.toml comp_kick
+  --corner C` (2026-12-24; gear with reltol 1e-5, the reference; 2,059-2,379 s and 1.0-1.1
+  million iterations a corner; tt from the run above):
+
+  | corner | dynamic offset after -400 mV / after +400 mV | static offset | memory errors | kick at the decision | kick carried | longest decision |
+  |---|---|---|---|---|---|---|
+  | tt, 1.8 V | -10.7 / +10.4 mV | -5.7 mV | 0 of 6 | 7.6 mV | 0.09 mV | not kept |
+  | ss_hot, 1.62 V | -7.5 / +7.0 mV | -5.2 mV | 0 of 6 | 7.1 mV | 0.08 mV | 0.63 ns |
+  | ss_cold, 1.62 V | -10.8 / +10.0 mV | -2.6 mV | 0 of 6 | 6.8 mV | 0.08 mV | 1.23 ns |
+  | ff_cold, 1.98 V | -14.3 / +14.0 mV | -7.3 mV | 0 of 6 | 8.3 mV | 0.11 mV | 0.54 ns |
+
+  So the decisions against 5-11 mV that the decks still give are the circuit: the threshold
+  moves by 7-14 mV towards the previous decision (the second integrator's p1 edge, above), and
+  the comparator has no memory of its own. Not mended yet: `decision_errors` stays printed and on
+  the pending list; the model takes these offsets.
 - **A delayed evaluation made it worse in the decks.** The comparator's clock through an
   inverter, 48 kohm of poly into 200 fF and a second inverter decided 8.9 ns after clk at tt
   (13.8 ns at ss_cold, 6.7 at ff_cold; comp_tb right at +-1 mV at all four corners). In the
