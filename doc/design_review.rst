@@ -127,8 +127,9 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        kit flip-flops have their clocks held low (a quarter of the iterations at ff_cold, 1.98 V;
        pfets of the logic at L = 0.18 um did not help); the phase generator's output nfets in two
        4 um fingers (one 8 um finger at ff, -40 C, 1.98 V: twice the iterations; a whole run
-       there 299,571 -> 176,322). Still open: 6.9 iterations a point at ff_cold, 1.98 V (tt 5.0),
-       and the 3-minute budget (``run_time`` on the pending list)
+       there 299,571 -> 176,322). With the decks of R11, R25 and R26, in the CI of 3b1d3cf: at
+       most 73,304 Newton iterations a run at tt and 87,953 at ff_cold (5.9 a point), within the
+       budgets of 80,000 and 100,000
      - run statistics in the README; every ff_cold row measured in CI
    * - R14
      - The settled window wastes 200 cycles
@@ -182,7 +183,8 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        and ``make signoff`` runs the configurations one after the other with the count of the
        highest throughput; ``.ci/run`` prints its wall time, ``make signoff`` each
        configuration's and the benches' time as a sum (``tools/ci_budget.py``)
-     - ``tests/test_jobs.py``, ``tests/test_ci_budget.py``; the README's CI budget, from CI
+     - ``tests/test_jobs.py``, ``tests/test_ci_budget.py``, ``tests/test_run_counts.py``; the
+       README's CI budget, from the CI of 3b1d3cf (1,933 s, eight at a time)
    * - R22
      - One simulated misdecision gave a false swing miss (ff_cold, 1.62 V, -0.9 FS: v2 to -1.373 V)
      - high
@@ -245,6 +247,7 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - high
      - xmu 0.4 in the modulator decks (13 % fewer iterations, steps as consistent, by
        ``estam.steps``); the probe's DC runs 3.7 times cheaper; det_mc 44 % cheaper; the stability
-       benches' CMFB transient at 20 ns steps, not 0.5 ns; the two configurations side by side. Open: the 30-minute budget; options that cut more (bypass,
-       clocks without breakpoints, reltol 2e-3) change the results (failure notes)
+       benches' CMFB transient at 20 ns steps, not 0.5 ns; then the decks of R11, R21, R25 and
+       R26: the CI of 3b1d3cf took 1,933 s on 8 cores. Options that cut more (bypass, clocks
+       without breakpoints, reltol 2e-3) change the results (failure notes)
      - README, Run times; ``tests/test_steps.py``

@@ -31,6 +31,15 @@ def run_seconds(folder):
     return s
 
 
+def run_folders(bdir):
+    """The run folders of one bench folder, sorted; fails when there is none."""
+    runs = [os.path.join(bdir, r) for r in sorted(os.listdir(bdir))
+            if os.path.isdir(os.path.join(bdir, r))]
+    if not runs:
+        raise BudgetError(f"{bdir}: no run folder")
+    return runs
+
+
 def benches(spec):
     """{bench: [seconds of each run]} for every bench folder under spec."""
     if not os.path.isdir(spec):
@@ -38,13 +47,8 @@ def benches(spec):
     out = {}
     for b in sorted(os.listdir(spec)):
         bdir = os.path.join(spec, b)
-        if not os.path.isdir(bdir):
-            continue
-        runs = [os.path.join(bdir, r) for r in sorted(os.listdir(bdir))
-                if os.path.isdir(os.path.join(bdir, r))]
-        if not runs:
-            raise BudgetError(f"{bdir}: no run folder")
-        out[b] = [run_seconds(r) for r in runs]
+        if os.path.isdir(bdir):
+            out[b] = [run_seconds(r) for r in run_folders(bdir)]
     if not out:
         raise BudgetError(f"{spec}: no bench folder")
     return out

@@ -57,19 +57,14 @@ def bench_table(spec, bench, names):
     if not os.path.isdir(bdir):
         raise CountError(f"{bdir} is not a folder")
     out = {}
-    for r in sorted(os.listdir(bdir)):
-        rdir = os.path.join(bdir, r)
-        if not os.path.isdir(rdir):
-            continue
+    for rdir in ci_budget.run_folders(bdir):
         log = os.path.join(rdir, "run.log")
         if not os.path.isfile(log):
             raise CountError(f"{rdir}: no run.log")
         with open(log, errors="replace") as f:
             c = counts(f.read(), log)
-        out.setdefault(corner_of(r, names), []).append(
+        out.setdefault(corner_of(os.path.basename(rdir), names), []).append(
             (c["iterations"], c["points"], ci_budget.run_seconds(rdir)))
-    if not out:
-        raise CountError(f"{bdir}: no run folder")
     return out
 
 

@@ -405,8 +405,8 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
 
   chgtol 1e-16 is in both modulator decks: at tt, 1.8 V, +0.9 FS it gave 0 decision errors
   (3 before) at 92,282 iterations, and 116,478 at ss_cold, 1.62 V, -0.9 FS, +-1.0 V: the
-  iteration budgets (80,000 at tt, 100,000 at every corner) are missed by 15-17 %, on the
-  pending list (`run_time`).
+  iteration budgets (80,000 at tt, 100,000 at every corner) were missed by 15-17 % (met since,
+  below).
 - **The chgtol 1e-16 decks did not resolve p1's edge either (R11, R23).** Saved at p1: under the
   pulse clocks the steps double from phi1's breakpoint at the start of its rise (0.1, 0.2,
   0.4 ns), so p1's rise through half supply and the latch's decision fall inside one accepted
@@ -473,6 +473,9 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   the comparator's dynamic offset, which the gear runs give as 7-14 mV (below). mod_dc with
   the corners (now in both decks; runs as above): tt, 1.8 V, -0.9 FS: 72,685 iterations, 0 / 0;
   ff_cold, 1.98 V, +0.9 FS: 85,997, 0 / 0; ss_cold, 1.62 V, -0.9 FS, +-1.0 V: 85,281, 0 / 0.
+  In the CI of 3b1d3cf (48 mod_dc runs, eight side by side): 69,017-73,304 iterations a run at
+  tt, 75,330-76,741 at ss_hot, 85,009-86,638 at ss_cold, 76,031-87,953 at ff_cold; no decision
+  against 50 mV or more; 0-5 a run against 5.6-11.7 mV; the whole CI 1,933 s.
 - **How long rst must be.** The supply ramp with rst held for 8 us after it, at ss_cold and
   ff_cold: the bias lines settle within 2 mV of their final level 0.5-2.5 us after the ramp (apart
   from spikes at the clock edges); the integrators' output
