@@ -69,18 +69,14 @@ end
 * delayed falls, at half supply
 let p1d_delay_ns = 1e9 * (t1df - t1f)
 let p2d_delay_ns = 1e9 * (t2df - t2f)
-* rising-edge skew of the delayed phases, at half supply (the larger in magnitude)
-let s1 = 1e9 * (t1dr - t1r)
-let s2 = 1e9 * (t2dr - t2r)
-let rise_skew_ns = s1
-if abs(s2) > abs(s1)
-  let rise_skew_ns = s2
-end
+* p1d's rise after p1's (after the comparator's decision); p2d's rise skew against p2
+let p1d_rise_ns = 1e9 * (t1dr - t1r)
+let p2d_skew_ns = 1e9 * (t2dr - t2r)
 * non-overlap: from the delayed phase's fall through 10 % of vdd to the first of the other
 * phase pair's rise through 10 % of vdd
 let g12 = min(t2rlo, t2drlo) - t1dflo
 let g21 = min(t1rlo, t1drlo) - t2dflo
 let gap_min_ns = 1e9 * min(g12, g21)
-print p1d_delay_ns p2d_delay_ns rise_skew_ns gap_min_ns
+print p1d_delay_ns p1d_rise_ns p2d_delay_ns p2d_skew_ns gap_min_ns
 .endc
 .end

@@ -1,4 +1,4 @@
-* phases: early p1/p2, late-falling p1d/p2d, bit buffers; nfet l 0.18 (0.15 bin: 20 newton iterations a point at ff -40 c)
+* phases: early p1/p2, late p1d, late-falling p2d, bit buffers; nfet l 0.18 (0.15 bin: 20 newton iterations a point at ff -40 c)
 * each phase is gated by the other's late phase, so none rises before the other has fallen
 .subckt phases phi1 phi2 q qb p1 p1d p2 p2d bit bitb vdd vss
 * phase 1
@@ -28,19 +28,17 @@ xr1 d1y d1z vss sky130_fd_pr__res_high_po w=0.69 l=50
 xc1 d1z vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xd12n a1dly d1z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xd12p a1dly d1z vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* delayed phase: NOR(a1, a1dly) replaces the early chain's first inverter; same taper after it,
-* so the rising edges of p1 and p1d match
-xe10na e1a a1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xe10nb e1a a1dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xe10pa e1m a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xe10pb e1a a1dly e1m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* late phase: p1d rises and falls with a1dly, so the bottom plates switch after the comparator
+* has decided (rising with p1, cd2's reference step moved v2 by +-15 mv at the decision)
+xe10n e1a a1dly vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xe10p e1a a1dly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xe12n e1b e1a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xe12p e1b e1a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xe13n e1c e1b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 xe13p e1c e1b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xe14n p1d e1c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 xe14p p1d e1c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* phase 2, the same
+* phase 2, the same, but p2d = a2 or a2dly (a nor first): it rises with p2
 xi2n f2b phi2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xi2p f2b phi2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xg2na a2 f2b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58

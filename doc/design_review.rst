@@ -198,12 +198,13 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - Small decision errors remain with decisions resolved (8-21 mV)
      - medium
      - both causes found (failure notes): the simulator (trap stepping over the latch, mended by
-       the time-step control of R11) and the circuit: the second integrator's p1 edge glitch
-       moves the threshold 7-14 mV towards the previous decision (gear: tt -10.7/+10.4, ss_hot
-       -7.5/+7.0, ss_cold -10.8/+10.0, ff_cold -14.3/+14.0 mV; no memory of its own). A delayed
-       evaluation was tried and reverted (5 gross errors under the old options). The circuit
-       cause is not mended yet: ``decision_errors`` on the pending list; the model takes the
-       offsets
+       the time-step control of R11) and the circuit: Cd2's bottom plates switched at the
+       decision (p1d rose with p1) and moved v2 by about 15 mV, the threshold following the
+       previous decision by 7-14 mV. Mended: p1d rises with its delayed copy, 2.2-3.7 ns after
+       p1. comp_kick under gear after the mend: 0 decisions against 5 mV or more at ss_hot,
+       ss_cold and ff_cold, dynamic offset within +-1.5 mV (before: 5-12 a corner, 7-14 mV);
+       tt by its trap pass only (0, -1.5/+0.7 mV). A delayed evaluation of the comparator, tried
+       before, was reverted
      - ``benches/comp_kick.sp`` at every corner, ``tests/test_comp_kick.py``;
        ``mod_dc.decision_errors`` printed in every modulator run of CI
    * - R24
@@ -238,7 +239,10 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - a simulator artifact: with gear integration the same 14.2 us shows neither flip; gear costs
        1.5 times the iterations and is not in CI's decks (open). Seen again with reltol 2e-3 (tt,
        1.62 V, -0.9 FS: q and qb of the comparator's SR latch swap in one step with both inputs
-       inactive); the decks keep the default reltol
+       inactive); the decks keep the default reltol. Seen once more in comp_kick's trap pass at
+       ss_hot after the mend of R23 (a bit lost as p1 fell in a 0.3 ns step); corners on phi1's
+       fall resolve it but cost 82,500-89,300 iterations at tt against the 80,000 budget, so
+       the decks keep the straight fall and ``gross_errors`` catches a loss where it happens
      - row swing_low_supply, CI; the 14.2 us and 20.5 us reruns (failure notes)
    * - F3
      - The whole CI ran past CI's 120-minute limit: 56 modulator runs of 11-14 minutes eight side

@@ -514,7 +514,7 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   +400 mV; static offset -5.7 mV). The comparator itself has no memory (0 of 6 memory tests
   wrong under gear) and its kickback acts after its decision (7.6 mV at the decision instant,
   0.09 mV carried to the next held v2).
-- **The comparator's offsets at every corner (R23).** `signoff sim signoff/estam.toml comp_kick
+- **The comparator's offsets at every corner, before the mend (R23).** `signoff sim signoff/estam.toml comp_kick
   --corner C` (2026-12-24; gear with reltol 1e-5, the reference; 2,059-2,379 s and 1.0-1.1
   million iterations a corner; tt from the run above):
 
@@ -527,8 +527,38 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
 
   So the decisions against 5-11 mV that the decks still give are the circuit: the threshold
   moves by 7-14 mV towards the previous decision (the second integrator's p1 edge, above), and
-  the comparator has no memory of its own. Not mended yet: `decision_errors` stays printed and on
-  the pending list; the model takes these offsets.
+  the comparator has no memory of its own. Mended (next note).
+- **The dynamic offset came from Cd2's bottom plates switching at the decision (R23).** Saved
+  inside the second integrator (`comp_kick`, trap pass, tt): p1d rose with p1 (the NOR of a1
+  and its delayed copy was meant to match the rising edges), so at the comparator's decision
+  the bottom plates of Cd2 left the reference of the previous bit (dp - dn = +-1.085 V) for
+  VCM; through Cd2 the top plates, which xs7 was pulling to VCM, swung by -+138 mV, and through
+  the off switch xs8 the summing node by -+8.8 mV, so v2 moved by about 15 mV 0.3 ns after p1's
+  crossing, its sign set by the previous bit, and settled within 3 ns. Fix: p1d now rises and
+  falls with the delayed copy (`cells/phases.spice`): the bottom plates switch 2.2-3.7 ns after
+  p1 (`phases_tb` at the six crossings of `make crossings`), after the decision; bottom-plate sampling needs only
+  p1d's late fall, which is unchanged (non-overlap 5.9-7.1 ns, as before). comp_kick's trap pass then: tt 0 decisions against
+  5 mV or more (5 before), dynamic offset -1.5 / +0.7 mV (-9.5 / +8.6 before); ss_cold 0 (7),
+  +0.5 / -0.4 mV (-10.5 / +8.7); ff_cold 0 (7), -1.5 / +0.9 mV (-13.2 / +11.3). The main job
+  at tt: 0 decisions against 5 mV or more, 74,733 iterations.
+- **With the mend, the comparator's SR latch lost a bit at p1's fall (F2).** comp_kick's trap
+  pass at ss_hot: a correct decision on +403 mV (cycle 84) was lost when p1 fell, q flipping in
+  one 0.3 ns step while both of its inputs were inactive (sn 1.50 V, rn 1.63 V), which a NAND
+  latch cannot do: the simulator, as in F2. Over phi1's straight 1 ns fall the steps grow from
+  its breakpoint (0.1, 0.2, 0.4 ns) and p1 falls 0.5-0.7 ns after phi1 starts to fall, inside the
+  0.4 ns step. Corners on phi1's fall resolve it (0 decisions against 5 mV or more there), but
+  cost more than the budget allows (mod_dc at tt, 1.8 V, +0.9 FS, 2026-12-25):
+
+  | phi1's fall | Newton iterations at tt |
+  |---|---|
+  | straight (now) | 74,733 |
+  | corners at 186.5, 186.75, 187.25 and 187.5 ns | 89,307 |
+  | corners at 186.5 and 186.75 ns | 84,292 |
+  | the same with trtol 60 | 82,814 (another bitstream: v2 peak 526 mV) |
+  | the same without the rise's 1.25 ns corner | 82,504 |
+
+  So the decks keep the straight fall; `gross_errors` (held at 0 on every run) catches such a loss
+  where it happens, and F2 stays open.
 - **A delayed evaluation made it worse in the decks.** The comparator's clock through an
   inverter, 48 kohm of poly into 200 fF and a second inverter decided 8.9 ns after clk at tt
   (13.8 ns at ss_cold, 6.7 at ff_cold; comp_tb right at +-1 mV at all four corners). In the
