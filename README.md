@@ -93,20 +93,20 @@ within the comparator's dynamic offset (below). swing_low_supply at ff_cold, 1.6
 milestone's one miss, is met there by 370-382 mV.
 
 The main job at typical (`signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.8 --at
-fsr=0 --at vin_fs=0.9 -j 1`, the command that `make` runs, on a copy of the decks of
-commit 3b1d3cf, alone on the machine, 2026-12-25):
+fsr=0 --at vin_fs=0.9 -j 1`, the command that `make` runs, on a copy of the cells and decks of
+commit 809b5c1, with three other simulations on the machine, 2026-12-25):
 
 | figure | value |
 |---|---|
-| decoded value, +0.9 FS input, +-0.5 V range | 0.894712 FS (error 0.53 % FS) |
-| engages of the extra capacitor; cycles with it in | 4; 98 |
-| decisions against the held v2 (>= 5 mV; >= 50 mV) | 1 (cycle 3, -6.8 mV); 0 |
-| peak of v1; of v2 | 518.4 mV; 471.2 mV |
+| decoded value, +0.9 FS input, +-0.5 V range | 0.896154 FS (error 0.38 % FS) |
+| engages of the extra capacitor; cycles with it in | 4; 89 |
+| decisions against the held v2 (>= 5 mV; >= 50 mV) | 0; 0 |
+| peak of v1; of v2 | 462.3 mV; 456.4 mV |
 | 50 dB edges of the second OTA | -951.3 mV, +951.3 mV |
-| swing margin (edge less peak, worst integrator) | 432.9 mV |
+| swing margin (edge less peak, worst integrator) | 489.0 mV |
 | supply power over the settled window | 0.987 mW |
-| Newton iterations; time points (rejected) | 72,066; 14,144 (36) |
-| time | 103 s on one core |
+| Newton iterations; time points (rejected) | 74,733; 14,345 (211) |
+| time | 125 s on one core, with three other simulations on the machine |
 
 `signoff sim` judges every row of the bench against the one run it makes, so the rows written for
 other inputs (half_scale_quiet, half_scale_offset) read "missed" in its output at 0.9 FS; only
@@ -119,20 +119,21 @@ threefold. The decoded value is the bits over the shaded settled window.
 ![+0.9 FS, +-0.5 V range](doc/img/mod_dc_tt_fsr0_pos.png)
 
 The comparator on the held v2, outside CI (`signoff sim signoff/estam.toml comp_kick --corner
-C`, 2026-12-24; the gear run with reltol 1e-5 is the reference, the trap run has the modulator
-decks' options):
+C`, 2026-12-24 and 25; the gear run with reltol 1e-5 is the reference, the trap run has the
+modulator decks' options). Before the mend, p1d rose with p1 and Cd2's bottom plates switched at
+the decision; now p1d rises 2.2-3.7 ns after p1:
 
-| corner | dynamic offset after -400 mV / +400 mV | static offset | memory errors | kick at the decision | kick carried | trap run: undecided, against >= 5 mV |
-|---|---|---|---|---|---|---|
-| tt, 1.8 V | -10.7 / +10.4 mV | -5.7 mV | 0 of 6 | 7.6 mV | 0.09 mV | 0, 5 (5.6-7.9 mV) |
-| ss_hot, 1.62 V | -7.5 / +7.0 mV | -5.2 mV | 0 of 6 | 7.1 mV | 0.08 mV | 0, 2 (6.3-7.0 mV) |
-| ss_cold, 1.62 V | -10.8 / +10.0 mV | -2.6 mV | 0 of 6 | 6.8 mV | 0.08 mV | 0, 7 (5.6-8.9 mV) |
-| ff_cold, 1.98 V | -14.3 / +14.0 mV | -7.3 mV | 0 of 6 | 8.3 mV | 0.11 mV | 0, 7 (5.4-11.1 mV) |
+| corner | dynamic offset after -400 / +400 mV, before | after (gear) | static offset, before / after | decisions against >= 5 mV, before / after (gear) | kick at the decision; carried (after) |
+|---|---|---|---|---|---|
+| tt, 1.8 V | -10.7 / +10.4 mV | -1.5 / +0.7 mV (trap run; gear not run) | -5.7 / -0.4 mV (trap) | 10 / 0 (trap) | 7.6 mV; 0.10 mV (trap) |
+| ss_hot, 1.62 V | -7.5 / +7.0 mV | -0.9 / +0.9 mV | -5.2 / -0.3 mV | 5 / 0 | 7.1 mV; 0.08 mV |
+| ss_cold, 1.62 V | -10.8 / +10.0 mV | -1.0 / +0.1 mV | -2.6 / -0.2 mV | 7 / 0 | 6.7 mV; 0.08 mV |
+| ff_cold, 1.98 V | -14.3 / +14.0 mV | -1.4 / +1.3 mV | -7.3 / -0.4 mV | 12 / 0 | 8.2 mV; 0.11 mV |
 
-The tt gear run is that of the bench's first version (same circuit, phi1 without the corners);
-the trap runs are those of the decks' present options. The threshold follows the previous
-decision: the decisions that the decks still give against 5-11 mV are the circuit's, not
-mended yet (Open items).
+The comparator has no memory of its own (0 of 6 memory tests wrong at every corner, both
+versions). Its kickback acts after the decision. The trap run at ss_hot lost one bit as p1 fell
+(failure notes, F2): the bench then stops with an error, and in the modulator runs
+`gross_errors` would count such a loss.
 
 Outside CI:
 
