@@ -69,14 +69,15 @@ xe23n e2c e2b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.18 nf=1 as=0.87 ad=0.87 ps
 xe23p e2c e2b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 xe24n p2d e2c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.18 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58
 xe24p p2d e2c vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-* decision buffers: two inverters, the second 2/4 for the 0.1 pF load; the first (0.5/1) is
-* the comparator's SR latch's only load
-xbq1n qn q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xbq1p qn q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* decision buffers: two inverters, the second 2/4 for the 0.1 pF load; the first, the sr
+* latch's only load, is 2/4 too: at 0.5/1 the decks' 0.4 ns step over p1's fall flipped the latch
+* (ss_hot; not under gear at reltol 1e-5)
+xbq1n qn q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbq1p qn q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbq2n bit qn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbq2p bit qn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xbb1n qbn qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xbb1p qbn qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbb1n qbn qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbb1p qbn qb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xbb2n bitb qbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.18 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xbb2p bitb qbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .ends phases

@@ -241,9 +241,16 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        1.62 V, -0.9 FS: q and qb of the comparator's SR latch swap in one step with both inputs
        inactive); the decks keep the default reltol. Seen once more in comp_kick's trap pass at
        ss_hot after the mend of R23 (a bit lost as p1 fell in a 0.3 ns step); corners on phi1's
-       fall resolve it but cost 82,500-89,300 iterations at tt against the 80,000 budget, so
-       the decks keep the straight fall and ``gross_errors`` catches a loss where it happens
-     - row swing_low_supply, CI; the 14.2 us and 20.5 us reruns (failure notes)
+       fall resolve it but cost 82,500-89,300 iterations at tt against the 80,000 budget. In the
+       CI of c2ae313 it lost 9 bits in 6 of the 12 ss_hot runs (``gross_errors`` up to 4, a
+       swing margin of -135.9 mV), in one 0.4 ns step over p1's fall; under gear at reltol 1e-5
+       the latch holds. Mended: the SR latch's load, the first decision buffer, 0.5/1 -> 2/4
+       (``cells/phases.spice``), which holds the latch over the same step at no cost in
+       iterations; xmu 0.2, gear at trtol 40 and one corner on phi1's fall tried first (failure
+       notes)
+     - rows gross_errors, gross_errors_low_supply, gross_errors_half_scale,
+       gross_errors_half_offset, swing_low_supply, CI; the 14.2 us, 20.5 us and 15.26 us reruns
+       (failure notes)
    * - F3
      - The whole CI ran past CI's 120-minute limit: 56 modulator runs of 11-14 minutes eight side
        by side (33 at ff_cold, 1.98 V), and signoff runs dc_error's and swing_low_supply's inputs

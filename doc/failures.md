@@ -558,7 +558,36 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   | the same without the rise's 1.25 ns corner | 82,504 |
 
   So the decks keep the straight fall; `gross_errors` (held at 0 on every run) catches such a loss
-  where it happens, and F2 stays open.
+  where it happens (it did, in the next CI: next note).
+- **In the CI of c2ae313 (the mend of R23) the latch lost bits at p1's fall at ss_hot (F2).**
+  At tt, ss_cold and ff_cold none of the 36 modulator runs gave a decision against 5 mV or more
+  (the mend works there); at ss_hot 6 of 12 did: 9 bits in all (1-4 a run) decided right and
+  lost as p1 fell, 7 of them on a held v2 of 86.5-90.8 mV (`gross_errors`), 2 on 40.6 and
+  42.3 mV. The bit lost in cycle 38 at 1.62 V, +0.9 FS, +-0.5 V let v2 run to a swing margin
+  of -135.9 mV (swing_low_supply_slow); half_scale_quiet (1 engage) and half_scale_offset
+  (4 cycles) were missed by lost bits too. Cause, the simulator: the first 15.26 us of the worst run (ss_hot, 1.62 V,
+  +0.5 FS, +-1.0 V), saved inside the comparator, take one 0.4 ns step over p1's fall
+  (15,248.8-15,249.2 ns), in which the phase chain, the comparator's reset and the SR latch all
+  move, and the latch ends it half flipped (q 1.04 V, qb 0.41 V) with both of its inputs
+  inactive (sn 1.63 V, rn 1.51 V). The same 15.26 us under gear at reltol 1e-5 (244,205
+  iterations) hold q at 0 through the fall, with the high side om no lower than 1.603 V and sn
+  no lower than 1.618 V: the circuit has no such disturbance. Tries, each on the runs that had
+  failed and on the costliest runs (`signoff sim signoff/estam.toml mod_dc --corner C --at ...
+  -j 1` on copies, four at a time, 2026-12-25):
+
+  | try | ss_hot runs that had failed | Newton iterations, tt 1.8 V +0.9 FS | ff_cold 1.98 V, -0.9 FS, +-1.0 V |
+  |---|---|---|---|
+  | xmu 0.2 | 1.62 V +0.5 FS +-1.0 V: 0; +0.9 FS +-0.5 V: 1 against -51.6 mV, at the decision | 79,366 | 92,952, 3 bits lost at p1's fall |
+  | gear, trtol 40 | +0.5 FS +-1.0 V: 1 lost at p1's fall, 3 more against 40.8-47.6 mV; +0.9 FS: 0 | 86,854 | 97,199, 0 |
+  | a corner at 186.5 ns on phi1's fall (on its line, so the edge is the same) | both 0 | 78,217 (79,153 at +-1.0 V) | 107,990, 0 |
+  | the sr latch's load, the first decision buffer, 0.5/1 -> 2/4 | 0 in all five tried (+-0.5 and +0.9 FS, +-0.5 V; +-0.5 FS, +-1.0 V) | 74,689 | 91,180, 0 |
+
+  Fix: the last (`cells/phases.spice`). Its gate capacitance on q and qb holds the latch
+  over the same 0.4 ns step (q 0.00 V at its end, the step's times unchanged) and costs no
+  iterations; the comparator's delay at 1 mV rose by 0.03-0.05 ns (comp_tb at the six crossings
+  of `make crossings`: 0.58-1.24 ns against its 20 ns budget, every +-1 mV decision right);
+  phases_tb unchanged (gap_min 5.90-7.15 ns). The corner on phi1's fall cost ff_cold over its
+  100,000 budget. comp_kick was not rerun at ss_hot with the larger buffer.
 - **A delayed evaluation made it worse in the decks.** The comparator's clock through an
   inverter, 48 kohm of poly into 200 fF and a second inverter decided 8.9 ns after clk at tt
   (13.8 ns at ss_cold, 6.7 at ff_cold; comp_tb right at +-1 mV at all four corners). In the
