@@ -94,7 +94,7 @@ milestone's one miss, is met there by 370-382 mV.
 
 The main job at typical (`signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.8 --at
 fsr=0 --at vin_fs=0.9 -j 1`, the command that `make` runs, on a copy of the cells and decks of
-commit 809b5c1, with three other simulations on the machine, 2026-12-25):
+commit 14b5607, with three other simulations on the machine, 2026-12-25):
 
 | figure | value |
 |---|---|
@@ -105,8 +105,8 @@ commit 809b5c1, with three other simulations on the machine, 2026-12-25):
 | 50 dB edges of the second OTA | -951.3 mV, +951.3 mV |
 | swing margin (edge less peak, worst integrator) | 489.0 mV |
 | supply power over the settled window | 0.987 mW |
-| Newton iterations; time points (rejected) | 74,733; 14,345 (211) |
-| time | 125 s on one core, with three other simulations on the machine |
+| Newton iterations; time points (rejected) | 74,689; 14,352 (209) |
+| time | 128 s on one core, with three other simulations on the machine |
 
 `signoff sim` judges every row of the bench against the one run it makes, so the rows written for
 other inputs (half_scale_quiet, half_scale_offset) read "missed" in its output at 0.9 FS; only
@@ -132,8 +132,9 @@ the decision; now p1d rises 2.2-3.7 ns after p1:
 
 The comparator has no memory of its own (0 of 6 memory tests wrong at every corner, both
 versions). Its kickback acts after the decision. The trap run at ss_hot lost one bit as p1 fell
-(failure notes, F2): the bench then stops with an error, and in the modulator runs
-`gross_errors` would count such a loss.
+(failure notes, F2), and in the CI of c2ae313 the modulator runs lost 9 at ss_hot the same way;
+the SR latch's load is larger since (the first decision buffer 2/4, commit 14b5607), and
+comp_kick has not been rerun at ss_hot, ss_cold or ff_cold with it.
 
 Outside CI:
 
@@ -214,7 +215,7 @@ model, decimator, model fault, logic fault and datasheet, and these open items o
 |---|---|
 | small decisions against the held v2 (R11, R23) | none against 50 mV or more (`gross_errors`, gated at 0 on every modulator run); 0-5 a run against 5.6-11.7 mV in the CI of 3b1d3cf (`decision_errors`, printed), within the comparator's dynamic offset of 7-14 mV, which follows the previous bit (table above); not mended |
 | stretch row swing_reduction | missed: 0.21 % against at least 30 % (tt, +-1.0 V, 1.0 FS, CI of 3b1d3cf); a stretch row gates nothing; cause not studied yet |
-| latch swaps in one step (F2) | seen with chgtol 1e-15 at ss_hot, +0.9 FS, and with reltol 2e-3 at tt, 1.62 V, -0.9 FS (failure notes); gear or the default reltol keep them; the decks keep the default reltol |
+| latch swaps in one step (F2) | seen with chgtol 1e-15 at ss_hot, +0.9 FS, with reltol 2e-3 at tt, 1.62 V, -0.9 FS, and in the CI of c2ae313 at ss_hot (9 bits lost as p1 fell in 6 of 12 runs); gear at reltol 1e-5 holds the latch; mended in commit 14b5607 by a larger load on the SR latch (failure notes) |
 | excursions at 0.92 FS (R12) | v2 peaks 0.655 V at ss_hot, 1.62 V, with clean decisions (failure notes); cause not found |
 
 ## Use
