@@ -20,7 +20,7 @@ rrpr vrps vrefp_r 100
 rrnr vrns vrefn_r 100
 rcmr vcms vcm_r 100
 * phi1 as in benches/mod_dc.sp
-vphi1 phi1s 0 pwl(0 0 0.5n {vdd/2} 0.75n {0.75*vdd} 1n {vdd} 1.25n {vdd} 1.5n {vdd} 2n {vdd} 186n {vdd} 187n 0 390.625n 0) r=0 td=1u
+vphi1 phi1s 0 pwl(0 0 0.5n {vdd/2} 0.75n {0.75*vdd} 1n {vdd} 1.25n {vdd} 1.5n {vdd} 2n {vdd} 3n {vdd} 186n {vdd} 187n 0 390.625n 0) r=0 td=1u
 vphi2 phi2s 0 pulse(0 {vdd} {1u+195.3125n} 1n 1n 185n 390.625n)
 rphi1 phi1s phi1 200
 rphi2 phi2s phi2 200

@@ -20,9 +20,10 @@ vip inps 0 dc 0 pwl(0 {vcm + vin_fs*0.25*(1+fsr)} 1 {vcm + vin_fs*0.25*(1+fsr)})
 vin inns 0 dc 0 pwl(0 {vcm - vin_fs*0.25*(1+fsr)} 1 {vcm - vin_fs*0.25*(1+fsr)})
 rip inps inp 1k
 rin inns inn 1k
-* phi1 as the pulse it was, with corners at 0.5 and 0.75 ns on its rise and at 1.25, 1.5 and
-* 2 ns on its top: each restarts fine steps over p1's edge and the latch's regeneration
-vphi1 phi1s 0 dc 0 pwl(0 0 0.5n {vdd/2} 0.75n {0.75*vdd} 1n {vdd} 1.25n {vdd} 1.5n {vdd} 2n {vdd} 186n {vdd} 187n 0 390.625n 0) r=0 td=1u
+* phi1 as the pulse it was, with corners at 0.5 and 0.75 ns on its rise and at 1.25, 1.5, 2
+* and 3 ns on its top: each restarts fine steps over p1's edge, the latch's regeneration and
+* p1d's rise (a 1.2 ns step after it flipped the decided latch)
+vphi1 phi1s 0 dc 0 pwl(0 0 0.5n {vdd/2} 0.75n {0.75*vdd} 1n {vdd} 1.25n {vdd} 1.5n {vdd} 2n {vdd} 3n {vdd} 186n {vdd} 187n 0 390.625n 0) r=0 td=1u
 vphi2 phi2s 0 dc 0 pulse(0 {vdd} {1u+195.3125n} 1n 1n 185n 390.625n)
 rphi1 phi1s phi1 200
 rphi2 phi2s phi2 200
