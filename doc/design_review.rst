@@ -102,11 +102,13 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - the simulator's, not the circuit's: trap steps over the latch's regeneration (failure
        notes, modulator bench). chgtol 1e-15, then 1e-16, cut the count but left p1's edge and
        the decision inside one 0.4 ns step. Now phi1 has corners at 0.5 and 0.75 ns on its rise
-       and at 1.25, 1.5 and 2 ns on its top, which restart fine steps over p1's edge (at most
-       92 ps) and the latch's regeneration, with trtol 40, chgtol 1e-14 and abstol 10 nA; without
+       and at 1.25, 1.5, 2 and 3 ns on its top, which restart fine steps over p1's edge (at most
+       92 ps), the latch's regeneration and p1d's rise (F2), with trtol 40, chgtol 1e-14 and
+       abstol 10 nA; without
        the top corners the latch stalled once in ``comp_kick`` at tt. In the tries (mod_dc at tt,
        ss_cold, ff_cold; comp_kick at tt and ss_hot) no decision against 50 mV and none left
-       undecided; what remains (5-11 mV) is within the comparator's dynamic offset (R23)
+       undecided; what remained (5-11 mV) was the comparator's dynamic offset, mended (R23): in
+       the CI of 902a281 none against 5 mV or more in the 48 modulator runs
      - ``mod_dc.decision_errors`` (every cycle from rst falling whose bit is not sign(v2 - Vos)
        while abs(v2 - Vos) >= 5 mV) in every modulator run; ``tests/test_measure.py``
    * - R12
@@ -127,8 +129,8 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        kit flip-flops have their clocks held low (a quarter of the iterations at ff_cold, 1.98 V;
        pfets of the logic at L = 0.18 um did not help); the phase generator's output nfets in two
        4 um fingers (one 8 um finger at ff, -40 C, 1.98 V: twice the iterations; a whole run
-       there 299,571 -> 176,322). With the decks of R11, R25 and R26, in the CI of 3b1d3cf: at
-       most 73,304 Newton iterations a run at tt and 87,953 at ff_cold (5.9 a point), within the
+       there 299,571 -> 176,322). With the decks of R11, R25 and R26, in the CI of 902a281: at
+       most 78,658 Newton iterations a run at tt and 92,412 at ff_cold (5.9 a point), within the
        budgets of 80,000 and 100,000
      - run statistics in the README; every ff_cold row measured in CI
    * - R14
@@ -184,7 +186,7 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        highest throughput; ``.ci/run`` prints its wall time, ``make signoff`` each
        configuration's and the benches' time as a sum (``tools/ci_budget.py``)
      - ``tests/test_jobs.py``, ``tests/test_ci_budget.py``, ``tests/test_run_counts.py``; the
-       README's CI budget, from the CI of 3b1d3cf (1,933 s, eight at a time)
+       README's CI budget, from the CI of 902a281 (1,426 s, eight at a time)
    * - R22
      - One simulated misdecision gave a false swing miss (ff_cold, 1.62 V, -0.9 FS: v2 to -1.373 V)
      - high
@@ -201,10 +203,11 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        the time-step control of R11) and the circuit: Cd2's bottom plates switched at the
        decision (p1d rose with p1) and moved v2 by about 15 mV, the threshold following the
        previous decision by 7-14 mV. Mended: p1d rises with its delayed copy, 2.2-3.7 ns after
-       p1. comp_kick under gear after the mend: 0 decisions against 5 mV or more at ss_hot,
-       ss_cold and ff_cold, dynamic offset within +-1.5 mV (before: 5-12 a corner, 7-14 mV);
-       tt by its trap pass only (0, -1.5/+0.7 mV). A delayed evaluation of the comparator, tried
-       before, was reverted
+       p1. comp_kick on the cells and decks of 902a281, gear and trap runs at all four corners:
+       0 decisions against 5 mV or more, dynamic offset within +-1.5 mV under gear (before: 5-12
+       a corner, 7-14 mV). A delayed evaluation of the comparator, tried
+       before, was reverted. In the CI of 902a281 none against 5 mV or more in the 48 modulator
+       runs
      - ``benches/comp_kick.sp`` at every corner, ``tests/test_comp_kick.py``;
        ``mod_dc.decision_errors`` printed in every modulator run of CI
    * - R24
@@ -247,7 +250,11 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        the latch holds. Mended: the SR latch's load, the first decision buffer, 0.5/1 -> 2/4
        (``cells/phases.spice``), which holds the latch over the same step at no cost in
        iterations; xmu 0.2, gear at trtol 40 and one corner on phi1's fall tried first (failure
-       notes)
+       notes). In the CI of a779c77 the decided StrongARM latch flipped in the 1.19 ns step after
+       p1d's rise, its inputs and supply still (tt, 1.62 V, +0.5 FS: one bit against -51 mV).
+       Mended: a corner on phi1's top at 3 ns restarts fine steps over p1d's rise (1,200-2,900
+       iterations a run); itl4 6 did not help (failure notes). None in the 48 modulator runs of
+       the CI of 902a281
      - rows gross_errors, gross_errors_low_supply, gross_errors_half_scale,
        gross_errors_half_offset, swing_low_supply, CI; the 14.2 us, 20.5 us and 15.26 us reruns
        (failure notes)
@@ -259,6 +266,6 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - xmu 0.4 in the modulator decks (13 % fewer iterations, steps as consistent, by
        ``estam.steps``); the probe's DC runs 3.7 times cheaper; det_mc 44 % cheaper; the stability
        benches' CMFB transient at 20 ns steps, not 0.5 ns; then the decks of R11, R21, R25 and
-       R26: the CI of 3b1d3cf took 1,933 s on 8 cores. Options that cut more (bypass, clocks
+       R26: the CI of 902a281 took 1,426 s on 8 cores. Options that cut more (bypass, clocks
        without breakpoints, reltol 2e-3) change the results (failure notes)
      - README, Run times; ``tests/test_steps.py``

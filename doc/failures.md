@@ -587,7 +587,37 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   iterations; the comparator's delay at 1 mV rose by 0.03-0.05 ns (comp_tb at the six crossings
   of `make crossings`: 0.58-1.24 ns against its 20 ns budget, every +-1 mV decision right);
   phases_tb unchanged (gap_min 5.90-7.15 ns). The corner on phi1's fall cost ff_cold over its
-  100,000 budget. comp_kick was not rerun at ss_hot with the larger buffer.
+  100,000 budget. comp_kick with the larger buffer and the corner of the next note (cells and
+  decks of 902a281, 2026-12-25), at every corner, trap and gear runs: no decision against 5 mV
+  or more, none undecided, 0 of 6 memory tests wrong; under gear the dynamic offset is -1.1 /
+  +0.8 mV at tt, -0.9 / +0.9 at ss_hot, -1.0 / +0.1 at ss_cold and -1.4 / +1.3 at ff_cold, the
+  longest decision 0.58, 0.74, 1.94 and 0.60 ns (1.04-1.18 million iterations a gear run).
+- **In the CI of a779c77 the decided StrongARM latch flipped after p1d's rise (F2).** 47 of the 48
+  modulator runs gave no decision against 5 mV or more, the 12 at ss_hot among them (the larger
+  buffer holds there). At tt, 1.62 V, +0.5 FS, +-0.5 V (half_scale_quiet's run) the comparator
+  decided cycle 48 right on a held v2 of -51.0 mV (the bit fell 0.9 ns after p1's rise); 2.7-3.9
+  ns after p1's rise, in the 1.19 ns step that followed p1d's edge (22,487.99-22,489.18 ns), the
+  StrongARM latch went from om 1.619 V, op 0.000 V to om 0.12 V, op 1.56 V, and sn fell and set
+  the SR latch (`gross_errors` 1). Over that step v2p, v2n, vdd and p1 moved by less than 5 mV
+  and v2 stayed at -60 to -58 mV: nothing in the circuit turns a latched StrongARM over. The
+  same deck with one more corner on phi1's top (on its line, so the edges are the same) gives no
+  error there: the placement of the steps, so the simulator. Tries on that run and on the main
+  job (ngspice with signoff's start-up file on copies of that CI's run decks, 2026-12-25):
+
+  | try | the failing run: decisions against 50 mV or more (Newton iterations) | main job, tt, 1.8 V, +0.9 FS |
+  |---|---|---|
+  | itl4 6 (a time point that needs more Newton iterations is retried shorter) | 1 (71,412: the same count and result) | 74,689 |
+  | corners at 2.5 and 3 ns | 0 (75,661) | 79,238 |
+  | a corner at 3 ns in place of the 1.5 ns one | 0 (71,365) | 75,805 |
+  | a corner at 3 ns added | 0 (73,674) | 77,604 |
+
+  Fix: the last, in both modulator decks and in comp_kick. It keeps the corners that resolve the
+  decision and costs 1,200-2,900 iterations a run: ss_hot, 1.62 V, +0.9 FS 78,154 (75,579 before);
+  ss_cold, -0.9 FS, +-1.0 V 88,014 (85,198); ff_cold, 1.98 V, -0.9 FS, +-1.0 V 92,412 (91,180),
+  each with no decision against 5 mV or more. In the CI of 902a281 (48 mod_dc runs, eight side
+  by side): no decision against 5 mV or more in any run; 73,378-78,658 iterations a run at tt,
+  77,916-78,408 at ss_hot, 86,565-88,341 at ss_cold, 81,182-92,412 at ff_cold; the whole CI
+  1,426 s.
 - **A delayed evaluation made it worse in the decks.** The comparator's clock through an
   inverter, 48 kohm of poly into 200 fF and a second inverter decided 8.9 ns after clk at tt
   (13.8 ns at ss_cold, 6.7 at ff_cold; comp_tb right at +-1 mV at all four corners). In the
