@@ -1,10 +1,11 @@
 int1_ac: stability of the first integrator's OTA in its own load, integration phase p2 and hold phase p1
 * Condition {fsr}: Cs1 = 0.5 pF (fsr = 0, +-0.5 V range) or 0.25 pF (fsr = 1, +-1.0 V range).
 * p2: X sees Cf1 = 1.75 pF to the output, Cs1 and Cd1 = 0.25 pF (far plates to VCM through tgs);
-*     the output carries the OTA's own CMFB caps and 50 fF of wiring.
+*     the outputs carry the OTA's own CMFB caps, int1's crossed load (2 x 0.43 pF), 50 fF of wiring.
 * p1: X sees Cf1 only; the output drives INT2's Cs2 = 0.35 pF (far plate to VCM through a tg).
 * Figures: ugbw_mhz (differential loop, p2), pm_p2_deg, pm_p1_deg, ugbw_p1_mhz,
-*          pm_deg = the lower of pm_p2_deg and pm_p1_deg, cm_pm_deg (CM loop, lower of p1 and p2).
+*          pm_deg = the lower of pm_p2_deg and pm_p1_deg, cm_pm_deg (CM loop, lower of p1 and p2);
+*          noise_inband_nv2, noise_folded_nv2, noise_ota_nv2 from estam.int1_noise (.noise in p2).
 *
 * Method. Differential loop: broken at the OTA outputs with Tian's double injection (a series
 * voltage source and a shunt current source on each output, driven differentially), exact for a
@@ -52,7 +53,7 @@ rphi1b phi1bs p1b 200
 rphi2 phi2s p2 200
 rphi2b phi2bs p2b 200
 * ---- the OTA; its outputs opin/onin are the break point
-xdut xp xn opin onin vcm ib p1 p2 vdd 0 ota
+xdut xp xn opin onin vcm ib p1 p2 vdd 0 ota1
 * on-resistance of the integrators' input and reference switches (a tg cell, on), swept over
 * 0.3-1.3 V with 10 mV across it after the AC runs: figure ron_max_kohm (budget 10 kohm)
 vron_a ron_a 0 0.8
@@ -71,20 +72,22 @@ itcp xdut.sp 0 dc 0 ac 0
 itcn xdut.sn 0 dc 0 ac 0
 ecmb cmb 0 xdut.cmc 0 1
 ccmb cmb cmh 1e-18
-rcmb cmh 0 1e9
+rcmb cmh 0 1e9 noisy=0
 gcnp 0 xdut.sp cmh 0 0
 gcnn 0 xdut.sn cmh 0 0
 * CMFB control hold for AC (bench fixture; value trimmed in .control; 1e15 Ohm = open in the transient)
 vbl bl 0 0.7
-rbl xdut.cmc bl 1e15
+rbl xdut.cmc bl 1e15 noisy=0
 
 * ---- INT1, side p: X = xp, fed back from the output ln (outn); side n mirrors it
+* nominal cs1 for the noise gain ((cs1 + cd1)/cs1)^2
+.csparam cs1_pf = {fsr == 1 ? 0.25 : 0.5}
 * Cf1 = 1.75 pF, top plate on X
 xcfp xp ln sky130_fd_pr__cap_mim_m3_1 w=29.58 l=29.58
 xcfn xn lp sky130_fd_pr__cap_mim_m3_1 w=29.58 l=29.58
 * bench fixture: DC path across Cf
-rfp ln xp 1e12
-rfn lp xn 1e12
+rfp ln xp 1e12 noisy=0
+rfn lp xn 1e12 noisy=0
 * Cs1 = 0.5 pF (fsr = 0) or 0.25 pF (fsr = 1): X plate to X in p2, to VCM in p1; far plate to VCM
 * (zero input) in both phases
 xsa1p xp asp p2 p2b vdd 0 tg
@@ -118,6 +121,9 @@ xo1n ln an2 p1 p1b vdd 0 tg
 xocn an2 bn2 sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23
 xo2n bn2 vcm p1 p1b vdd 0 tg
 xo3n an2 vcm p2 p2b vdd 0 tg
+* int1's differential load: two mims, plates crossed
+xclp lp ln sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xcln ln lp sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 * wiring on each output, 50 fF (estimate, ideal capacitor)
 cwp lp 0 50f
 cwn ln 0 50f
@@ -182,6 +188,9 @@ while $ph >= 1
     else
       set bhi = $bm
     end
+  end
+  if $ph = 2
+    set blp2 = $bm
   end
   let vocchk = abs(voc - $vocs)
   if vocchk > 20m
@@ -274,6 +283,18 @@ if $pmc1 < $pmc2
   let cm_pm_deg = $pmc1
 end
 print ugbw_mhz pm_deg cm_pm_deg pm_p2_deg pm_p1_deg ugbw_p1_mhz
+* ---- 4. noise of the summing nodes in p2, every generator's spectrum to noise.raw (estam.int1_noise)
+alter @vphi1[dc] = 0
+alter @vphi1b[dc] = $vdd
+alter @vphi2[dc] = $vdd
+alter @vphi2b[dc] = 0
+alter @vbl[dc] = $blp2
+save all
+noise v(xp,xn) vijp dec 20 1 1g 1
+setplot previous
+set filetype = ascii
+write noise.raw
+echo "cs1_pf = $&const.cs1_pf" > noise_caps.txt
 destroy all
 save v(ron_a) vron_t#branch
 dc vron_a 0.3 1.3 0.05

@@ -96,9 +96,32 @@ re_in e_inb e_xn 10k
 * through 10 mohm cost newton 60 iterations a point
 ve_bl e_bl 0 dc 0.7 pwl(0 0 1 0)
 re_bl xe_ota.cmc e_bl 1k
+* the first integrator's ota on the same supply, clocks and bias: cf1, its crossed load, int2's
+* cs2 through the p1 tg
+xf_ota f_xp f_xn f_op f_on e_vcm e_ib1 e_p1 e_p2 e_vdd 0 ota1
+xf_cfp f_xp f_on sky130_fd_pr__cap_mim_m3_1 w=29.58 l=29.58
+xf_cfn f_xn f_op sky130_fd_pr__cap_mim_m3_1 w=29.58 l=29.58
+xf_clp f_op f_on sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xf_cln f_on f_op sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xf_sop f_op f_asp e_p1 e_p1b e_vdd 0 tg
+xf_csp f_asp e_vcm sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23
+xf_son f_on f_asn e_p1 e_p1b e_vdd 0 tg
+xf_csn f_asn e_vcm sky130_fd_pr__cap_mim_m3_1 w=13.23 l=13.23
+cf_wp f_op 0 50f
+cf_wn f_on 0 50f
+ef_bp f_opb 0 f_op 0 1
+ef_bn f_onb 0 f_on 0 1
+rf_fp f_onb f_xp 1meg
+rf_fn f_opb f_xn 1meg
+vf_dm f_ina f_inb dc 0
+rf_ip f_ina f_xp 10k
+rf_in f_inb f_xn 10k
+vf_bl f_bl 0 dc 0.7 pwl(0 0 1 0)
+rf_bl xf_ota.cmc f_bl 1k
 
 .save v(vcm) v(phi2) v(rst) v(bs) v(gs) v(vddp) i(vsup) v(vinfs) v(fsrc) v(xdut.p1)
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(e_op) v(e_on) v(e_xp) v(e_xn)
++ v(f_op) v(f_on) v(f_xp) v(f_xn)
 * with the steps placed by phi1's corners, a loose trtol 40, chgtol 1e-14 and abstol 10 na keep
 * the decisions at two-thirds of the iterations; xmu 0.4 damps trapezoidal ringing (doc/failures.md)
 .options method=trap xmu=0.4 abstol=1e-8 trtol=40 chgtol=1e-14 klu
@@ -135,153 +158,164 @@ option noopiter reltol=1e-3
 let vcmv = @ve_cm[dc]
 set vcms = "$&vcmv"
 let bhi = @ve_sup[dc]
-set ba = 0
-set bb = "$&bhi"
-set ka = 0
-set kb = 0
-* four halvings of 0..vdd, to where voc(bl) is steep
-repeat 4
-  let bm = ($ba + $bb)/2
-  set bm = "$&bm"
-  alter @ve_bl[dc] = $bm
-  op
-  let fm = (v(e_op) + v(e_on))/2 - $vcms
-  set fm = "$&fm"
-  if fm gt 0
-    set ba = $bm
-    set fa = $fm
-    set ka = 1
+set vtop = "$&bhi"
+* e: the second integrator's ota (edge*.dat), f: the first's (edge1*.dat)
+foreach k 1 2
+  if $k eq 1
+    set p = e
+    set edge = edge
   else
-    set bb = $bm
-    set fb = $fm
-    set kb = 1
+    set p = f
+    set edge = edge1
   end
-end
-if $ka eq 0
-  alter @ve_bl[dc] = $ba
-  op
-  let fm = (v(e_op) + v(e_on))/2 - $vcms
-  set fa = "$&fm"
-end
-if $kb eq 0
-  alter @ve_bl[dc] = $bb
-  op
-  let fm = (v(e_op) + v(e_on))/2 - $vcms
-  set fb = "$&fm"
-end
-if $fa le 0 or $fb ge 0
-  echo "error: the cmfb hold does not bracket vcm at the edge probe's output"
-  quit 1
-end
-* illinois: regula falsi, halving a stale end; a mv of voc moves the edges 1.5 mv
-set side = 0
-set trimmed = 0
-repeat 40
-  let bc = ($ba*$fb - $bb*$fa)/($fb - $fa)
-  set bc = "$&bc"
-  alter @ve_bl[dc] = $bc
-  op
-  let fc = (v(e_op) + v(e_on))/2 - $vcms
-  set fc = "$&fc"
-  if abs(fc) lt 50u
-    set trimmed = 1
-    break
-  end
-  if fc gt 0
-    set ba = $bc
-    set fa = $fc
-    if $side eq 1
-      let h = $fb/2
-      set fb = "$&h"
+  set ba = 0
+  set bb = $vtop
+  set ka = 0
+  set kb = 0
+  * four halvings of 0..vdd, to where voc(bl) is steep
+  repeat 4
+    let bm = ($ba + $bb)/2
+    set bm = "$&bm"
+    alter @v{$p}_bl[dc] = $bm
+    op
+    let fm = (v({$p}_op) + v({$p}_on))/2 - $vcms
+    set fm = "$&fm"
+    if fm gt 0
+      set ba = $bm
+      set fa = $fm
+      set ka = 1
+    else
+      set bb = $bm
+      set fb = $fm
+      set kb = 1
     end
-    set side = 1
-  else
-    set bb = $bc
-    set fb = $fc
-    if $side eq -1
-      let h = $fa/2
-      set fa = "$&h"
+  end
+  if $ka eq 0
+    alter @v{$p}_bl[dc] = $ba
+    op
+    let fm = (v({$p}_op) + v({$p}_on))/2 - $vcms
+    set fa = "$&fm"
+  end
+  if $kb eq 0
+    alter @v{$p}_bl[dc] = $bb
+    op
+    let fm = (v({$p}_op) + v({$p}_on))/2 - $vcms
+    set fb = "$&fm"
+  end
+  if $fa le 0 or $fb ge 0
+    echo "error: the cmfb hold does not bracket vcm at the edge probe's output"
+    quit 1
+  end
+  * illinois: regula falsi, halving a stale end; a mv of voc moves the edges 1.5 mv
+  set side = 0
+  set trimmed = 0
+  repeat 40
+    let bc = ($ba*$fb - $bb*$fa)/($fb - $fa)
+    set bc = "$&bc"
+    alter @v{$p}_bl[dc] = $bc
+    op
+    let fc = (v({$p}_op) + v({$p}_on))/2 - $vcms
+    set fc = "$&fc"
+    if abs(fc) lt 50u
+      set trimmed = 1
+      break
     end
-    set side = -1
+    if fc gt 0
+      set ba = $bc
+      set fa = $fc
+      if $side eq 1
+        let h = $fb/2
+        set fb = "$&h"
+      end
+      set side = 1
+    else
+      set bb = $bc
+      set fb = $fc
+      if $side eq -1
+        let h = $fa/2
+        set fa = "$&h"
+      end
+      set side = -1
+    end
   end
-end
-if $trimmed eq 0
-  echo "error: the edge probe's output common mode is not within 50 uV of vcm after 40 trim steps"
-  quit 1
-end
-* coarse: 3 mv steps, about 250 mv of vo; each edge first estimated where the secant gain
-* crosses 50 db (within 0.2 mv of vd)
-dc ve_dm -15m 15m 3m
-let evo = v(e_op) - v(e_on)
-let evx = v(e_xp) - v(e_xn)
-let evoc = (v(e_op) + v(e_on))/2
-wrdata edge.dat evo evx evoc
-let nc = length(evo)
-let ve = -15m + 3m*vector(nc)
-let g = vector(nc - 1)
-let vm = vector(nc - 1)
-let k = 0
-while k lt nc - 1
-  let g[k] = 20*log10(abs((evo[k+1] - evo[k])/(evx[k+1] - evx[k])))
-  let vm[k] = (ve[k+1] + ve[k])/2
-  let k = k + 1
-end
-let k0 = floor((nc - 1)/2)
-if g[k0] lt 50
-  echo "error: the edge probe's gain is below 50 dB at mid-swing"
-  quit 1
-end
-let k = k0
-while k gt 0
-  if g[k-1] lt 50
-    break
+  if $trimmed eq 0
+    echo "error: the edge probe's output common mode is not within 50 uV of vcm after 40 trim steps"
+    quit 1
   end
-  let k = k - 1
-end
-if k eq 0
-  echo "error: the edge probe's gain never fell to 50 dB on the negative side"
-  quit 1
-end
-let en = vm[k] + (g[k] - 50)/(g[k] - g[k-1])*(vm[k-1] - vm[k])
-let k = k0
-while k lt nc - 2
-  if g[k+1] lt 50
-    break
+  * coarse: 3 mv steps, about 250 mv of vo; each edge first estimated where the secant gain
+  * crosses 50 db (within 0.2 mv of vd)
+  dc v{$p}_dm -15m 15m 3m
+  let evo = v({$p}_op) - v({$p}_on)
+  let evx = v({$p}_xp) - v({$p}_xn)
+  let evoc = (v({$p}_op) + v({$p}_on))/2
+  wrdata {$edge}.dat evo evx evoc
+  let nc = length(evo)
+  let ve = -15m + 3m*vector(nc)
+  let g = vector(nc - 1)
+  let vm = vector(nc - 1)
+  let k = 0
+  while k lt nc - 1
+    let g[k] = 20*log10(abs((evo[k+1] - evo[k])/(evx[k+1] - evx[k])))
+    let vm[k] = (ve[k+1] + ve[k])/2
+    let k = k + 1
   end
-  let k = k + 1
+  let k0 = floor((nc - 1)/2)
+  if g[k0] lt 50
+    echo "error: the edge probe's gain is below 50 dB at mid-swing"
+    quit 1
+  end
+  let k = k0
+  while k gt 0
+    if g[k-1] lt 50
+      break
+    end
+    let k = k - 1
+  end
+  if k eq 0
+    echo "error: the edge probe's gain never fell to 50 dB on the negative side"
+    quit 1
+  end
+  let en = vm[k] + (g[k] - 50)/(g[k] - g[k-1])*(vm[k-1] - vm[k])
+  let k = k0
+  while k lt nc - 2
+    if g[k+1] lt 50
+      break
+    end
+    let k = k + 1
+  end
+  if k eq nc - 2
+    echo "error: the edge probe's gain never fell to 50 dB on the positive side"
+    quit 1
+  end
+  let ep = vm[k] + (g[k] - 50)/(g[k] - g[k+1])*(vm[k+1] - vm[k])
+  * windows: 17 points of the 200 uv grid from -15 mv about each estimate, 12 about a crossing for
+  * the fit; vo = 100 vd, so 20 mv steps (10 mv steps move the edge 2 mv)
+  let wn = -15m + 200u*floor((en + 15m)/200u + 0.5)
+  let wp = -15m + 200u*floor((ep + 15m)/200u + 0.5)
+  let wna = wn - 1.6m
+  let wnb = wn + 1.6m
+  let wpa = wp - 1.6m
+  let wpb = wp + 1.6m
+  if wna lt -15m
+    let wna = -15m
+  end
+  if wpb gt 15m
+    let wpb = 15m
+  end
+  set wna = "$&wna"
+  set wnb = "$&wnb"
+  set wpa = "$&wpa"
+  set wpb = "$&wpb"
+  dc v{$p}_dm $wna $wnb 200u
+  let evo = v({$p}_op) - v({$p}_on)
+  let evx = v({$p}_xp) - v({$p}_xn)
+  let evoc = (v({$p}_op) + v({$p}_on))/2
+  wrdata {$edge}_neg.dat evo evx evoc
+  dc v{$p}_dm $wpa $wpb 200u
+  let evo = v({$p}_op) - v({$p}_on)
+  let evx = v({$p}_xp) - v({$p}_xn)
+  let evoc = (v({$p}_op) + v({$p}_on))/2
+  wrdata {$edge}_pos.dat evo evx evoc
 end
-if k eq nc - 2
-  echo "error: the edge probe's gain never fell to 50 dB on the positive side"
-  quit 1
-end
-let ep = vm[k] + (g[k] - 50)/(g[k] - g[k+1])*(vm[k+1] - vm[k])
-* windows: 17 points of the 200 uv grid from -15 mv about each estimate, 12 about a crossing for
-* the fit; vo = 100 vd, so 20 mv steps (10 mv steps move the edge 2 mv)
-let wn = -15m + 200u*floor((en + 15m)/200u + 0.5)
-let wp = -15m + 200u*floor((ep + 15m)/200u + 0.5)
-let wna = wn - 1.6m
-let wnb = wn + 1.6m
-let wpa = wp - 1.6m
-let wpb = wp + 1.6m
-if wna lt -15m
-  let wna = -15m
-end
-if wpb gt 15m
-  let wpb = 15m
-end
-set wna = "$&wna"
-set wnb = "$&wnb"
-set wpa = "$&wpa"
-set wpb = "$&wpb"
-dc ve_dm $wna $wnb 200u
-let evo = v(e_op) - v(e_on)
-let evx = v(e_xp) - v(e_xn)
-let evoc = (v(e_op) + v(e_on))/2
-wrdata edge_neg.dat evo evx evoc
-dc ve_dm $wpa $wpb 200u
-let evo = v(e_op) - v(e_on)
-let evx = v(e_xp) - v(e_xn)
-let evoc = (v(e_op) + v(e_on))/2
-wrdata edge_pos.dat evo evx evoc
 .endc
 .end

@@ -6,7 +6,7 @@
 * 1: +-1.0 V differential full scale), adapt_en (1: adapt, 0: Cx held out), bs (bitstream, 1 = +FS),
 * gs (gain state, high while Cx is engaged), vdd vss.
 * Includes nothing: a deck includes this file and int1, int2, window; signoff supplies the leaf
-* cells (ota, tg, inv, schmitt, comparator, gainctl, phases, bias).
+* cells (ota1, ota, tg, inv, schmitt, comparator, gainctl, phases, bias).
 .subckt estam inp inn vrefp vrefn vcm phi1 phi2 rst fsr adapt_en bs gs vdd vss
 xbias ib1 ib2 ibd ibc vdd vss bias
 * the spare bias output is loaded as a consumer would load it, so its mirror sits where the others do

@@ -68,7 +68,10 @@ xs36 sn_n sn p2 p2b vdd vss tg
 xcfn sn v1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 m=7
 xs37 sn v1n rst rstb vdd vss tg
 * --- the OTA
-xota sn sp v1p v1n vcm ib p1 p2 vdd vss ota
+xota sn sp v1p v1n vcm ib p1 p2 vdd vss ota1
+* output load, plates crossed: 0.43 pF each, the loop's crossing near 45 mhz at ss for noise
+xclp v1p v1n sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xcln v1n v1p sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 * estimated wire loads (ideal capacitors, removed when this level is drawn)
 cw1 sp vss 20f
 cw2 sn vss 20f

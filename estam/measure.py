@@ -58,6 +58,94 @@ def read_wrdata(path, names):
     return out
 
 
+def read_raw_ascii(path):
+    """Read an ngspice raw file written with filetype=ascii (one plot, real values).
+
+    Returns (names, data), data[point, variable]. Fails on a missing file, a missing or garbled
+    header line, a point with the wrong number of values, or a non-finite number.
+    """
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}") from e
+
+    def header(key):
+        for ln in lines:
+            if ln.startswith(key + ":"):
+                try:
+                    return int(ln.split(":", 1)[1])
+                except ValueError as e:
+                    raise MeasureError(f"{path}: garbled {key!r} line") from e
+        raise MeasureError(f"{path}: no {key!r} line")
+
+    nv, npt = header("No. Variables"), header("No. Points")
+    if "Variables:" not in lines or "Values:" not in lines:
+        raise MeasureError(f"{path}: no 'Variables:' or 'Values:' section")
+    if "Flags: real" not in lines:
+        raise MeasureError(f"{path}: not a real-valued plot")
+    i = lines.index("Variables:")
+    names = []
+    for ln in lines[i + 1:i + 1 + nv]:
+        parts = ln.split("\t")
+        if len(parts) < 3:
+            raise MeasureError(f"{path}: garbled variable line {ln.strip()[:60]!r}")
+        names.append(parts[2])
+    values = []
+    for ln in lines[lines.index("Values:") + 1:]:
+        parts = ln.split()
+        if not parts:
+            continue
+        try:
+            values.append(float(parts[-1]))
+        except ValueError as e:
+            raise MeasureError(f"{path}: not a number: {ln.strip()[:60]}") from e
+    if len(values) != nv * npt:
+        raise MeasureError(f"{path}: {len(values)} values, header says {nv} x {npt}")
+    data = np.array(values).reshape(npt, nv)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return names, data
+
+
+# --- noise ---------------------------------------------------------------------------------
+
+def band_power(f, s, lo, hi):
+    """Integral of the power density s(f) (V^2/Hz) from lo to hi, each segment between two
+    points taken as a power law (exact for white and 1/f noise). lo and hi must lie within f."""
+    f = np.asarray(f, float)
+    s = np.asarray(s, float)
+    if f.shape != s.shape or f.size < 2:
+        raise MeasureError("band_power: f and s must be equal-length arrays of 2 or more")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise MeasureError("band_power: frequencies must be positive and rising")
+    if not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise MeasureError("band_power: a density is negative or not finite")
+    if not (f[0] * (1 - 1e-9) <= lo < hi <= f[-1] * (1 + 1e-9)):
+        raise MeasureError(f"band_power: band {lo:g}-{hi:g} Hz is outside {f[0]:g}-{f[-1]:g} Hz")
+    total = 0.0
+    for k in range(f.size - 1):
+        f0, f1 = max(f[k], lo), min(f[k + 1], hi)
+        if f1 <= f0:
+            continue
+        b = None
+        if s[k] > 0 and s[k + 1] > 0:
+            b = math.log(s[k + 1] / s[k]) / math.log(f[k + 1] / f[k])
+        if b is not None and abs(b) < 20:
+            x0, x1 = f0 / f[k], f1 / f[k]
+            if abs(b + 1) < 1e-9:
+                total += s[k] * f[k] * math.log(x1 / x0)
+            else:
+                total += s[k] * f[k] / (b + 1) * (x1 ** (b + 1) - x0 ** (b + 1))
+        else:
+            def lin(x):
+                return s[k] + (s[k + 1] - s[k]) * (x - f[k]) / (f[k + 1] - f[k])
+            total += 0.5 * (lin(f0) + lin(f1)) * (f1 - f0)
+    if not math.isfinite(total):
+        raise MeasureError("band_power: the integral is not finite")
+    return total
+
+
 # --- edges and sampling --------------------------------------------------------------------
 
 def crossings(t, v, level, direction):

@@ -22,12 +22,14 @@ LIMIT_DB = 50.0
 COLUMNS = ["phi2", "rst", "bs", "gs", "p1", "v1d", "v2d", "v1c", "v2c", "vcmn", "vddp", "isup",
            "vinfs", "fsr"]
 EDGE_COLUMNS = ["evo", "evx", "evoc"]
-EDGE_FILES = ["edge.dat", "edge_neg.dat", "edge_pos.dat"]   # coarse sweep, windows
+EDGE_FILES = ["edge.dat", "edge_neg.dat", "edge_pos.dat"]   # coarse sweep, windows: ota of int2
+EDGE1_FILES = ["edge1.dat", "edge1_neg.dat", "edge1_pos.dat"]   # ota1 of int1
 
 
-def figures(d, e, e_neg, e_pos):
-    """All of the bench's figures from the transient's columns d and the edge probe's DC
-    sweeps: the coarse sweep e and the windows e_neg, e_pos about each edge. Returns a dict."""
+def figures(d, e, e_neg, e_pos, f, f_neg, f_pos):
+    """All of the bench's figures from the transient's columns d and the edge probes' DC
+    sweeps, each a coarse sweep and a window about each edge: e, e_neg, e_pos of the second
+    integrator's OTA, f, f_neg, f_pos of the first's. Returns a dict."""
     t = d["time"]
     vdd = float(d["vddp"][-1])
     vth = vdd / 2
@@ -48,8 +50,10 @@ def figures(d, e, e_neg, e_pos):
                       - float(np.mean(d[k][settled] - d["vcmn"][settled]))) for k in ("v1c", "v2c")}
     eneg, epos = m.window_edges(*[(x["evo"], x["evx"], x["evoc"]) for x in (e, e_neg, e_pos)],
                                 LIMIT_DB)
+    e1neg, e1pos = m.window_edges(*[(x["evo"], x["evx"], x["evoc"]) for x in (f, f_neg, f_pos)],
+                                  LIMIT_DB)
     margins = {
-        "v1": m.swing_margin(eneg, epos, d["v1d"][run]),
+        "v1": m.swing_margin(e1neg, e1pos, d["v1d"][run]),
         "v2": m.swing_margin(eneg, epos, d["v2d"][run]),
     }
     return {
@@ -66,10 +70,12 @@ def figures(d, e, e_neg, e_pos):
         "power_mw": 1e3 * m.mean_power(t, d["vddp"], d["isup"], t0, t1),
         "edge_neg_mv": 1e3 * eneg,
         "edge_pos_mv": 1e3 * epos,
+        "edge1_neg_mv": 1e3 * e1neg,
+        "edge1_pos_mv": 1e3 * e1pos,
         "swing_margin_mv": 1e3 * m.worst(margins, "min")[1],
     }
 
 
 if __name__ == "__main__":
-    more = [(f, EDGE_COLUMNS) for f in EDGE_FILES]
+    more = [(f, EDGE_COLUMNS) for f in EDGE_FILES + EDGE1_FILES]
     sys.exit(post.run("mod_dc.dat", COLUMNS, figures, more=more))

@@ -10,8 +10,8 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import crossings as x     # noqa: E402
 
 OUT = """\
-int1_ac ss_cold_nom fsr=0.0: ugbw_mhz=61.2, pm_deg=78.1, cm_pm_deg=95, ron_max_kohm=5.5
-int1_ac tt_rc_low fsr=0.0: ugbw_mhz=24.0, pm_deg=61, cm_pm_deg=44.9, ron_max_kohm=10.5
+int1_ac ss_cold_nom fsr=0.0: ugbw_mhz=61.2, pm_deg=78.1, cm_pm_deg=95, ron_max_kohm=5.5, noise_ota_nv2=0.2
+int1_ac tt_rc_low fsr=0.0: ugbw_mhz=24.0, pm_deg=61, cm_pm_deg=44.9, ron_max_kohm=10.5, noise_ota_nv2=0.51
 row ota1_ugbw, met: 61.2 MHz
 comp_tb ss_cold_nom: delay_1mv_ns=1.1, right_p1mv=4, right_m1mv=4
 """
@@ -52,6 +52,7 @@ def test_table_marks_misses_and_missing_values():
     assert "61.2" in ugbw and "**24 missed**" in ugbw
     assert any("tt_rc_low: 24 against min 25" in m for m in misses)
     assert any("cm_pm_deg at tt_rc_low" in m for m in misses)
+    assert any("noise_ota_nv2 at tt_rc_low: 0.51 against max 0.5" in m for m in misses)
     assert not any("ss_cold_nom: " in m and "int1_ac" in m for m in misses)
     # a bench with no figures at all is a miss at every corner, never a pass
     assert sum("comp_tb.delay_1mv_ns" in m and "no value" in m for m in misses) == 2

@@ -28,14 +28,17 @@ def cases():
     c = {k: os.path.join(CASES, f"mod_dc_{k}.dat") for k in ("pos", "neg")}
     c["edge"] = os.path.join(CASES, "edge.dat")
     c["edge_bowed"] = os.path.join(CASES, "edge_bowed.dat")
+    c["edge1"] = os.path.join(CASES, "edge1.dat")
     return c
 
 
-def load(cases, key, edge="edge"):
-    root, ext = os.path.splitext(cases[edge])
-    return (m.read_wrdata(cases[key], mod_dc.COLUMNS),
-            *[m.read_wrdata(p, mod_dc.EDGE_COLUMNS)
-              for p in (cases[edge], f"{root}_neg{ext}", f"{root}_pos{ext}")])
+def load(cases, key, edge="edge", edge1="edge1"):
+    sweeps = []
+    for probe in (edge, edge1):
+        root, ext = os.path.splitext(cases[probe])
+        sweeps += [m.read_wrdata(p, mod_dc.EDGE_COLUMNS)
+                   for p in (cases[probe], f"{root}_neg{ext}", f"{root}_pos{ext}")]
+    return (m.read_wrdata(cases[key], mod_dc.COLUMNS), *sweeps)
 
 
 # --- decoding ---------------------------------------------------------------------------
@@ -208,11 +211,34 @@ def test_mod_dc_figures_positive(cases):
     assert f["power_mw"] == pytest.approx(1.8 * 0.8, rel=0.01)
     assert f["edge_pos_mv"] == pytest.approx(1e3 * make_cases.edge(make_cases.VK_POS), abs=10)
     assert f["edge_neg_mv"] == pytest.approx(-1e3 * make_cases.edge(make_cases.VK_NEG), abs=10)
-    # margin: the smaller of the two integrators' margins to the edges
-    v1p = f["v1_peak_mv"]
-    assert f["swing_margin_mv"] <= f["edge_pos_mv"] - f["v2_peak_mv"] + 1e-6 or \
-        f["swing_margin_mv"] <= -f["edge_neg_mv"] - f["v2_peak_mv"] + 1e-6
-    assert f["swing_margin_mv"] < -f["edge_neg_mv"] - 0.5 * v1p
+    assert f["edge1_pos_mv"] == pytest.approx(1e3 * make_cases.edge(make_cases.VK1_POS), abs=10)
+    assert f["edge1_neg_mv"] == pytest.approx(-1e3 * make_cases.edge(make_cases.VK1_NEG), abs=10)
+    # margin: the smaller of the two integrators' margins, each to its own ota's edges; here v2's
+    assert f["swing_margin_mv"] == pytest.approx(expected_margin(cases, "pos", f), abs=0.01)
+    assert f["swing_margin_mv"] == pytest.approx(f["edge_pos_mv"] - f["v2_peak_mv"], abs=0.01)
+
+
+def expected_margin(cases, key, f):
+    d = m.read_wrdata(cases[key], mod_dc.COLUMNS)
+    fall, _ = m.cycles_after_reset(d["time"], d["rst"], d["phi2"], 0.9, mod_dc.RUN_CYCLES)
+    run = d["time"] >= fall
+    v1, v2 = 1e3 * d["v1d"][run], 1e3 * d["v2d"][run]
+    return min(f["edge1_pos_mv"] - v1.max(), v1.min() - f["edge1_neg_mv"],
+               f["edge_pos_mv"] - v2.max(), v2.min() - f["edge_neg_mv"])
+
+
+def test_mod_dc_margin_takes_each_otas_own_edges(cases):
+    # at -0.9 FS v1 (down to -461 mV) against the first ota's -156 mV edge is the smaller margin;
+    # with the probes swapped v2 (-969 mV) meets that edge and the margin falls by about 500 mV
+    sweeps = load(cases, "neg")
+    f = mod_dc.figures(*sweeps)
+    assert f["swing_margin_mv"] == pytest.approx(expected_margin(cases, "neg", f), abs=0.01)
+    assert f["swing_margin_mv"] == pytest.approx(-f["v1_peak_mv"] - f["edge1_neg_mv"], abs=0.01)
+    d, e, en, ep, f1, f1n, f1p = sweeps
+    swapped = mod_dc.figures(d, f1, f1n, f1p, e, en, ep)["swing_margin_mv"]
+    assert swapped < f["swing_margin_mv"] - 400
+
+
 
 
 def test_mod_dc_figures_negative(cases):

@@ -17,7 +17,8 @@ OUT = "doc/crossings.md"
 # bench, its conditions, and the figures held: (figure, kind, bound, what the bound is)
 BENCHES = [
     ("int1_ac", {"fsr": "0"}, [("ugbw_mhz", "min", 25, "row ota1_ugbw"), ("pm_deg", "min", 60, "row ota1_pm"),
-                               ("cm_pm_deg", "min", 45, "row cm1_pm"), ("ron_max_kohm", "max", 10, "switch budget")]),
+                               ("cm_pm_deg", "min", 45, "row cm1_pm"), ("ron_max_kohm", "max", 10, "switch budget"),
+                               ("noise_ota_nv2", "max", 0.5, "row noise_ota_nv2")]),
     ("int2_ac", {"lowgain": "2"}, [("ugbw_mhz", "min", 25, "row ota2_ugbw"), ("pm_deg", "min", 60, "row ota2_pm"),
                                    ("cm_pm_deg", "min", 45, "row cm2_pm")]),
     ("bias_start", {"tramp": "1e-6"}, [("started_pct", "min", 95, "row bias_startup"),

@@ -4,7 +4,8 @@ Each record is what benches/mod_dc.sp writes with wrdata, made here from an idea
   x1 += (u - y)/2,  x2 += x1/2 - y/2,  y = sign(x2)
 with v1 = (2/7) x1 and v2 = x2/3, ideal clocks, a gain state that is high on chosen cycles,
 wrong decisions on chosen cycles, a supply current of known mean, and (edge.dat,
-edge_neg.dat, edge_pos.dat) the edge probe's DC sweeps of an OTA with a known gain curve:
+edge_neg.dat, edge_pos.dat, and edge1*.dat for the first integrator's OTA) the edge probes' DC
+sweeps of an OTA with a known gain curve:
   A(vo) = A0 / (1 + (vo / vk)^4)  (vk differs on each side)
 so that the 50 dB edges are known in closed form: vo = vk (A0/316.23 - 1)^(1/4).
 """
@@ -15,7 +16,8 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 T = 390.625e-9
 A0 = 3162.3          # 70 dB at mid-swing
-VK_POS, VK_NEG = 0.52, 0.45
+VK_POS, VK_NEG = 0.52, 0.45     # the second integrator's ota (edge*.dat)
+VK1_POS, VK1_NEG = 0.10, 0.09   # the first's (edge1*.dat): at -0.9 FS v1's margin is the smaller
 LIMIT = 10 ** (50 / 20)
 
 
@@ -74,14 +76,14 @@ def record(path, u, fsr, vdd=1.8, ncyc=162, rst_cycles=10, gs_on=(), flips=(), i
     return x2s / 3
 
 
-def edge_record(path, cm_bow=0.0):
+def edge_record(path, cm_bow=0.0, vk_pos=VK_POS, vk_neg=VK_NEG):
     """The edge probe's sweeps as the deck writes them: a coarse sweep of vo from -1.1 to +1.1 V
     (path) and a 17-sample window of the fine sweep about each edge (path with _neg and _pos
     before its extension); vx = integral of dvo / A(vo), and an output common mode that bows by
     cm_bow at the ends."""
     vd = np.linspace(-18e-3, 18e-3, 361)
     vo = np.linspace(-1.1, 1.1, vd.size)
-    vk = np.where(vo >= 0, VK_POS, VK_NEG)
+    vk = np.where(vo >= 0, vk_pos, vk_neg)
     a = A0 / (1 + (vo / vk) ** 4)
     vx = np.concatenate([[0.0], np.cumsum(np.diff(vo) / a[1:])])
     vx -= np.interp(0.0, vo, vx)
@@ -90,7 +92,7 @@ def edge_record(path, cm_bow=0.0):
     coarse = slice(None, None, 30)                     # 13 samples, 183 mV apart
     write(path, "v-sweep", vd[coarse], {k: v[coarse] for k, v in cols.items()})
     root, ext = os.path.splitext(path)
-    for side, e in (("neg", -edge(VK_NEG)), ("pos", edge(VK_POS))):
+    for side, e in (("neg", -edge(vk_neg)), ("pos", edge(vk_pos))):
         c = int(np.argmin(np.abs(vo - e)))
         win = slice(c - 8, c + 9)
         write(f"{root}_{side}{ext}", "v-sweep", vd[win], {k: v[win] for k, v in cols.items()})
@@ -114,6 +116,7 @@ def main():
     record(os.path.join(HERE, "mod_dc_neg.dat"), -0.903, 1, gs_on=(1,))
     edge_record(os.path.join(HERE, "edge.dat"))
     edge_record(os.path.join(HERE, "edge_bowed.dat"), cm_bow=0.2)
+    edge_record(os.path.join(HERE, "edge1.dat"), vk_pos=VK1_POS, vk_neg=VK1_NEG)
 
 
 if __name__ == "__main__":

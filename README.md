@@ -260,7 +260,7 @@ into `doc/crossings.md`).
 
 | path | what |
 |---|---|
-| `cells/` | one block a file, hand-written SPICE: `ota`, `int1`, `int2`, `schmitt`, `window`, `comparator`, `gainctl`, `phases`, `bias`, `tg` (lvt switch), `inv`, and the top `estam` |
+| `cells/` | one block a file, hand-written SPICE: `ota1` (the first integrator's OTA, sized for noise), `ota` (the second's), `int1`, `int2`, `schmitt`, `window`, `comparator`, `gainctl`, `phases`, `bias`, `tg` (lvt switch), `inv`, and the top `estam` |
 | `layout/` | `int2.py` draws the second integrator with klayout.db; `plot_int2.py` makes its picture |
 | `benches/` | plain ngspice decks: `int1_ac`, `bias_start`, `mod_dc` (the modulator at a DC input, with its 50 dB edge sweep), `mod_swing` (adaptive against fixed gain), `det_mc` (detector under mismatch); `int2_ac.sp` is the template of the command bench `estam.int2_ac`; `comp_kick` (the comparator on the held v2: kickback, memory, offsets), `comp_tb`, `phases_tb`, `gainctl_tb`, `ota_edge` are block benches without rows, not run in CI |
 | `estam/` | the measurement code (decoding, decisions, edges, margins, power, the step fit of `estam.steps` that compares time-step options) and the stability bench of the drawn integrator; tests in `tests/` |

@@ -626,3 +626,34 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   makes, and there trtol 20 stepped over the regeneration again. Reverted. Open: a mend of the
   glitch (at its source in int2, or a later decision) needs a time-step control that resolves
   the latch wherever it decides; `gross_errors` stays gated at 0 and `decision_errors` printed.
+
+## First OTA for noise (cells/ota1.spice, cells/int1.spice, benches/int1_ac.sp)
+
+- **The first OTA was three times over its noise share (R31).** `int1_ac`'s `.noise` of the
+  summing nodes in p2 (the OTA devices' share, in band plus folded over the OSR, times 2.25) gave
+  1.16 nV^2 at tt and 1.53 at ss_hot against 0.5 (signoff sim on the cells of d22a334,
+  2026-12-25). The four 6 um^2 NMOS sinks made three quarters of the in-band part, and the pair's
+  gm (0.64 mS at ss_hot, gm/Id 11.7) was below the PMOS sources' (0.81 mS), so the sources and
+  sinks added 1.8 times the pair's own white noise. Fix: a cell of its own, `ota1` (the second
+  OTA needs bandwidth, not this): the pair at 100 um^2 and W/L 100 (gm/Id about 17) on a 200 uA
+  tail, sinks at L = 3 um, sources for 31 uA of cascode current, and a crossed 2 x 0.43 pF load
+  on int1's outputs that brings the loop's crossing to 42-62 MHz. Then 0.12-0.21 nV^2 at the
+  four corners (signoff sim int1_ac, fsr 0, 2026-12-25).
+- **Sinks at L = 3 um on the 1 um ib diode ran 50% over their ratio.** With the ib-mirror sinks
+  12/3 um the output common mode fell to 0.07 V at tt: they drew 15.5 uA where 10 were meant, more
+  than the cascode current left for them (sources 107 uA, pair 100). 8/3 um then failed at
+  ss_cold (output common mode 0.2 V), where the bias current is two-thirds and the cascode current
+  only 9 uA. Fix: 4/3 um ib sinks (about 5 uA), the rest on the CMFB control, and sources of
+  168 um for 31 uA of cascode current at tt (14 uA at ss_cold).
+- **Output common mode 66-125 mV above VCM.** The SC CMFB holds the sinks' control at the
+  replica diode's voltage plus the output's offset from VCM, and the 12/3 um replica at 10 uA
+  sat 97 mV below the control that the CMFB sinks needed at 27 uA. Fix: the replica at the sinks'
+  density at ss_hot (4.6/3 um): output common mode 0.770-0.815 V at the four corners.
+- **One cell for both OTAs left the second without phase margin.** The noise sizing in the
+  shared cell gave the second integrator 78-138 MHz and 52-59 deg in its hold phase (schematic,
+  tt and ss_hot). Fix: `ota1` for the first integrator; `ota` stays the second's, mended for
+  bandwidth on its own.
+- **The first OTA's common mode settled late after rst.** With the sinks' gates at L = 3 um on
+  the CMFB control and 50 fF refresh caps, v1's common mode was still 92 mV off at rst's fall at
+  ss_cold (`cm_step_mv` 99, against 42 at most before). Fix: sense and refresh caps 0.2 pF each:
+  66.6 mV there (signoff sim mod_dc, ss_cold, +-0.5 V, +0.9 FS), settled by cycle 10.
