@@ -190,6 +190,6 @@ xcdum39 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcdum40 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcdum41 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcdum42 vss vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xmdum1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 nf=1 as=3.625 ad=3.625 ps=25.58 pd=25.58
-xmdum2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 nf=1 as=3.625 ad=3.625 ps=25.58 pd=25.58
+xmdum1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmdum2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 .ends int2

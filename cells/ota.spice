@@ -28,11 +28,11 @@ xmb8 nbpc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.5
 xmb9 nbpc nbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * main path
-* tail: 11x the ib diode, 110 uA (ugbw at 25 mhz with the extracted int2's charge return)
+* tail: 11x the ib diode, 110 uA (extracted int2's charge return: ugbw 28 mhz at the worst crossing)
 xm0 tail ib vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 nf=1 as=12.76 ad=12.76 ps=88.58 pd=88.58
-* input pair: 100 um^2 each for flicker noise; drain shared by two fingers
-xm1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 nf=2 as=14.5 ad=7.25 ps=101.2 pd=50.58
-xm2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 nf=2 as=14.5 ad=7.25 ps=101.2 pd=50.58
+* input pair: 0.19 pf a gate on the summing node (0.5 at 50/2), w/l 40 for gm; offset is the mirrors'
+xm1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58
+xm2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58
 * pmos sources: 84 uA, tail half plus the cascodes' 29; vdsat 0.17 v at ss 105 c; two fingers halve the folding-node drain
 xm3 fn nbp vdd vdd sky130_fd_pr__pfet_01v8 w=106 l=1 nf=2 as=30.74 ad=15.37 ps=213.2 pd=106.6
 xm4 fp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=106 l=1 nf=2 as=30.74 ad=15.37 ps=213.2 pd=106.6

@@ -670,12 +670,12 @@ OTA = {
     "mb0": ("nfet", 4, 1), "mb1": ("nfet", 4, 1), "mb2": ("pfet", 11.29, 1), "mb3": ("pfet", 11.29, 1),
     "mb4": ("nfet", 4, 1), "mb5": ("pfet", 11.29, 1), "mb6": ("nfet_lvt", 3.4, 1), "mb7": ("nfet", 1.5, 2),
     "mb8": ("nfet", 4, 1), "mb9": ("pfet_lvt", 8, 4),
-    "m0": ("nfet", 44, 1), "m1": ("nfet_lvt", 50, 2), "m2": ("nfet_lvt", 50, 2),
+    "m0": ("nfet", 44, 1), "m1": ("nfet_lvt", 40, 1), "m2": ("nfet_lvt", 40, 1),
     "m3": ("pfet", 106, 1), "m4": ("pfet", 106, 1), "m5": ("pfet_lvt", 26, 0.65), "m6": ("pfet_lvt", 26, 0.65),
     "m7": ("nfet_lvt", 8, 0.5), "m8": ("nfet_lvt", 8, 0.5),
     "m9": ("nfet", 6, 1), "m10": ("nfet", 6, 1), "m11": ("nfet", 6, 1), "m12": ("nfet", 6, 1),
     "swn": ("nfet", 0.5, 0.18), "swp": ("pfet", 1, 0.15),
-    "dummy": ("nfet_lvt", 12.5, 2),   # the input pair's end dummies, one drawn finger of m1 (in cells/int2.spice)
+    "dummy": ("nfet_lvt", 10, 1),   # the input pair's end dummies, one drawn finger of m1 (in cells/int2.spice)
     "cc": 7, "cr": 5,
 }
 WMAX = 7
@@ -752,15 +752,16 @@ def ota_stack():
     wcm = sum(n.width for n, p in cm) + 0.6 * (len(cm) - 1)
     cmcols, _ = columns(cm, AXIS - wcm / 2)
     r1 = Row("o1", rows["1"], True, z["s1"], z["g1"])
-    r2 = Row("o2", rows["2"], False, z["s2"], z["g2"])
-    r3 = Row("o3", rows["3"], True, z["s3"], z["g3"])
+    r2 = Row("o2", rows["2"], True, z["s2"], z["g2"])
+    r3 = Row("o3", rows["3"], False, z["s3"], z["g3"])
     r4 = Row("o4", rows["4"], False, z["s4"], z["g4"], well=True)
     pr = Pair("o5", cmcols, z["g5"], z["low"], z["mid"], z["high"], z["g6"])
     cc, cr = OTA["cc"], OTA["cr"]
     caps = [(AXIS - 2 * cr - cc - 4.5, cc, "v2p", o + "cmc"), (AXIS - cr - 1.5, cr, o + "crpo", o + "crpg"),
             (AXIS + 1.5, cr, o + "crno", o + "crng"), (AXIS + cr + 4.5, cc, "v2n", o + "cmc")]
     mims = MimRow(caps, z["mim"])
-    stack = [Gap(1.4), z["g1"], r1, z["s1"], z["s2"], r2, z["g2"], z["g3"], r3, z["s3"], z["s4"], r4, z["g4"],
+    # the pair's row between the tail's and the sources': short folding nodes
+    stack = [Gap(1.4), z["g2"], r2, z["s2"], z["g1"], r1, z["s1"], z["s4"], r4, z["g4"], z["s3"], r3, z["g3"],
              z["g5"], pr.n, z["low"], z["mid"], z["high"], pr.p, z["g6"], Gap(1.4), z["mim"], Gap(1.7), mims, Gap(1.0)]
     return stack, mims
 
