@@ -3,7 +3,8 @@ Design review
 
 Each finding of the plan's review (R0-R10), of the second review of the plan (cases 1-3), of
 the review of the first transistor modulator (R11-R20), of the review of the corners and the drawn
-second integrator (R21-R26), and of the project's own runs (F1-F3), with its severity, the fix or the reason
+second integrator (R21-R26), of the review of the noise budget (R31-R34; R27-R30 concern the model,
+not built yet), and of the project's own runs (F1-F3), with its severity, the fix or the reason
 for none, and the test or run here that covers it. "Schematic" is the kit's transistors, MIM
 capacitors and poly resistors with estimated wire loads; "extracted" is the drawn second
 integrator's netlist from Magic with its capacitance. "CI" is the whole ``signoff run`` whose
@@ -228,12 +229,50 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - the settled window from cycle 15 to 142, runs of 150 cycles; swing peaks and engages still
        from rst's fall
      - ``estam.measure.settled_window``, ``tests/test_measure.py``; dc_error, CI
+   * - R31
+     - The first OTA's noise is about three times its share of the noise budget: the OTA devices'
+       share of the summing nodes' noise, in band plus folded over the OSR, times 2.25, gave
+       1.16 nV^2 at tt and 1.53 at ss_hot against 0.5; 77% of the in-band part from the four
+       6 um^2 NMOS sinks
+     - high
+     - ``ota1``, the first integrator's own OTA: pair 100 um^2 at W/L 100 on a 200 uA tail, sinks
+       at L = 3 um, a crossed 2 x 0.43 pF load on int1's outputs; ``int1_ac`` prints
+       ``noise_inband_nv2``, ``noise_folded_nv2`` and ``noise_ota_nv2`` in both ranges at every
+       corner; project row noise_ota_nv2, max 0.5 nV^2 in the +-0.5 V range: 0.12-0.21 at the
+       four corners, 0.13-0.22 at the six crossings (failure notes)
+     - row noise_ota_nv2, CI; ``tests/test_noise.py``; ``make crossings``
+   * - R32
+     - A source in series with one gate reads the in-band part high (it leaves out the pair's gate
+       capacitance)
+     - medium
+     - the figure is the OTA devices' share of v(xp,xn) from one ``.noise`` run from 1 Hz to 1 GHz,
+       split at 10 kHz (``estam.int1_noise``), the fixtures ``noisy=0`` (the script fails if one
+       makes noise); 0.5 pF more on each summing node leaves the in-band part within 2% and moves
+       the folded part with the loop's crossing
+     - ``tests/test_noise.py`` (``test_sim_gate_caps`` runs int1_ac twice at tt)
+   * - R33
+     - The model's closed form for the folded part counted beta twice
+     - medium
+     - no closed form here: the folded part is the summing node's integrated noise over the OSR,
+       and ``ugbw_mhz`` is the loop gain's crossing; the model (next issue) takes both from the
+       bench
+     - the model's own check, not built yet (pending: model)
+   * - R34
+     - The bandwidth lever as first written left no margin at the crossings: the second
+       integrator lost about 20% from its corners to the R,C-high crossings
+     - medium
+     - the first OTA's load set for a crossing of 42.5 MHz at its slowest corner (37.4 MHz at the
+       slowest crossing); the second OTA's pair 40/1 um: 37.0 MHz at its slowest corner, 27.8 at
+       its slowest crossing; ``make crossings`` holds ota1_ugbw, ota2_ugbw and noise_ota_nv2
+     - rows ota1_ugbw, ota2_ugbw, CI; ``make crossings`` (doc/crossings.md)
    * - F1
      - At the crossings with R and C high the extracted second integrator's bandwidth at lowgain 2
        is 21.3 MHz (ff) and 21.9 MHz (tt), against 25
      - medium
-     - open, not mended; on the pending list
-     - ``make crossings`` (doc/crossings.md)
+     - mended: the second OTA's input pair 40/1 um, not 50/2 (0.19 pF a gate on the summing node,
+       not 0.5), and the OTA's rows redrawn next to each other; 27.8 MHz at ff_rc_high, 29.0 at
+       tt_rc_high, 37.0 at its slowest corner (R34, failure notes)
+     - ``make crossings`` (doc/crossings.md); row ota2_ugbw in both configurations, CI
    * - F2
      - Under trapezoidal integration a node of the gain control's slave latch flips in the hold
        phase with its gate off, and then the comparator's SR output flips with no clock edge (ss_hot,

@@ -18,7 +18,8 @@ from estam import mod_dc           # noqa: E402
 
 def main(run_dir, out, caption):
     d = m.read_wrdata(os.path.join(run_dir, "mod_dc.dat"), mod_dc.COLUMNS)
-    e = [m.read_wrdata(os.path.join(run_dir, n), mod_dc.EDGE_COLUMNS) for n in mod_dc.EDGE_FILES]
+    e = [m.read_wrdata(os.path.join(run_dir, n), mod_dc.EDGE_COLUMNS)
+         for n in mod_dc.EDGE_FILES + mod_dc.EDGE1_FILES]
     f = mod_dc.figures(d, *e)
     t = d["time"]
     vth = d["vddp"][-1] / 2
@@ -35,11 +36,13 @@ def main(run_dir, out, caption):
         ax[0].text(cyc(t1), y, " " + s, va="center", fontsize=7, color="grey")
     for e in (f["edge_pos_mv"], f["edge_neg_mv"]):
         ax[0].axhline(e / 1e3, color="red", lw=0.6, ls="--")
+    for e in (f["edge1_pos_mv"], f["edge1_neg_mv"]):
+        ax[0].axhline(e / 1e3, color="C0", lw=0.6, ls="--")
     ax[0].set_ylabel("differential (V)")
     ax[0].legend(loc="lower left", fontsize=7, ncol=2)
     ax[0].set_title(f"{caption}\ninput {f['vin_fs']:+.2f} FS, decoded {f['decoded_fs']:+.4f} FS, "
                     f"{f['engages']} engages, swing margin {f['swing_margin_mv']:.0f} mV "
-                    "(red: 50 dB edges)", fontsize=8)
+                    "(50 dB edges: blue, the first OTA; red, the second)", fontsize=8)
     ax[1].plot(cyc(t[w]), d["gs"][w], lw=0.6, color="C2")
     ax[1].set_ylabel("gs (V)")
     ax[2].plot(cyc(t[w]), d["bs"][w], lw=0.4, color="C3")

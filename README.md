@@ -10,20 +10,22 @@ Cx returns its charge to Cf2 for one phase, so v2 goes back to 3 v2. The compara
 sign, so the bitstream is that of the fixed-gain loop and the decimator needs no correction; the
 gain state is a status output (`gs`).
 
-Status: **milestone 0.2**, with its run cost cut: every block on the kit's transistors at every
-corner, the second integrator drawn (`layout/int2.py`) and its extracted netlist in every bench
-that holds it; the other blocks are schematic (kit devices, MIM capacitors, poly resistors,
-estimated wire loads). The model, the decimator and the datasheet are not built yet;
-`signoff/pending` lists them.
+Status: **milestone 0.2**, with its run cost cut and both OTAs mended: every block on the kit's
+transistors at every corner, the second integrator drawn (`layout/int2.py`) and its extracted
+netlist in every bench that holds it; the other blocks are schematic (kit devices, MIM
+capacitors, poly resistors, estimated wire loads). The first integrator has its own OTA
+(`cells/ota1.spice`), sized for noise; the second's (`cells/ota.spice`) was mended for bandwidth
+and redrawn. The model, the decimator and the datasheet are not built yet; `signoff/pending`
+lists them.
 
 ![the drawn second integrator: OTA (left), switch row, capacitor array with its dummy ring](doc/img/int2_layout.png)
 
 ## Block diagram
 
 ```
- inp,inn --1k--> [int1: Cs1 (2Cu | Cu by fsr), Cd1 = Cu, Cf1 = 7Cu, OTA + SC CMFB] --v1--+
-                        ^ DAC (VREFP/VREFN by bit)                                       |
-                        |          +-----------------------------------------------------+
+ inp,inn --1k--> [int1: Cs1 (2Cu | Cu by fsr), Cd1 = Cu, Cf1 = 7Cu, OTA1 + SC CMFB, load] --v1--+
+                        ^ DAC (VREFP/VREFN by bit)                                             |
+                        |          +-----------------------------------------------------------+
                         |          v
                         |   [int2: Cs2 = 0.35p, Cd2 = 0.1p, Cf2 = 0.6p | Cx = 1.2p, OTA + SC CMFB] --v2--+
                         |          ^ DAC                     ^ lg, rtn (engage, charge return)           |
@@ -262,8 +264,8 @@ into `doc/crossings.md`).
 |---|---|
 | `cells/` | one block a file, hand-written SPICE: `ota1` (the first integrator's OTA, sized for noise), `ota` (the second's), `int1`, `int2`, `schmitt`, `window`, `comparator`, `gainctl`, `phases`, `bias`, `tg` (lvt switch), `inv`, and the top `estam` |
 | `layout/` | `int2.py` draws the second integrator with klayout.db; `plot_int2.py` makes its picture |
-| `benches/` | plain ngspice decks: `int1_ac`, `bias_start`, `mod_dc` (the modulator at a DC input, with its 50 dB edge sweep), `mod_swing` (adaptive against fixed gain), `det_mc` (detector under mismatch); `int2_ac.sp` is the template of the command bench `estam.int2_ac`; `comp_kick` (the comparator on the held v2: kickback, memory, offsets), `comp_tb`, `phases_tb`, `gainctl_tb`, `ota_edge` are block benches without rows, not run in CI |
-| `estam/` | the measurement code (decoding, decisions, edges, margins, power, the step fit of `estam.steps` that compares time-step options) and the stability bench of the drawn integrator; tests in `tests/` |
+| `benches/` | plain ngspice decks: `int1_ac` (the first integrator's stability and its OTA's `.noise`), `bias_start`, `mod_dc` (the modulator at a DC input, with each OTA's 50 dB edge sweep), `mod_swing` (adaptive against fixed gain), `det_mc` (detector under mismatch); `int2_ac.sp` is the template of the command bench `estam.int2_ac`; `comp_kick` (the comparator on the held v2: kickback, memory, offsets), `comp_tb`, `phases_tb`, `gainctl_tb`, `ota_edge` are block benches without rows, not run in CI |
+| `estam/` | the measurement code (decoding, decisions, edges, margins, power, the first OTA's noise in band and folded (`estam.int1_noise`), the step fit of `estam.steps` that compares time-step options) and the stability bench of the drawn integrator; tests in `tests/` |
 | `signoff/` | `estam.toml` (cells, benches, the project's own rows, the planted faults), `int2.toml` (the drawn integrator: DRC, LVS, its rows extracted, the layout fault), the locked limits files, and `pending` |
 | `tests/faults/` | planted faults, patches applied to a copy by signoff |
 | `tools/` | set-up, the README's results table, the waveform plot, the crossings run, `jobs.py` (simulations at a time, measured), `ci_budget.py` (a signoff run's time as a sum), `run_counts.py` (the modulator runs' Newton iterations by corner) |

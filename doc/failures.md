@@ -180,7 +180,7 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   doc/crossings.md): 21.3 MHz at ff and 21.9 MHz at tt, lowgain 2, against 25; 26.1-63.9 MHz at
   the other four crossings. The lock's ss_hot, also with R and C high, gives 27.1 MHz; why tt
   and ff at 27 C fall lower (the beta multiplier's current goes as 1/R^2, the load capacitors
-  grow) is not analysed. Open: not mended here; on the pending list.
+  grow) is not analysed. Mended with the second OTA's pair (next section).
 
 ## Modulator bench (benches/mod_dc.sp)
 
@@ -657,3 +657,21 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   the CMFB control and 50 fF refresh caps, v1's common mode was still 92 mV off at rst's fall at
   ss_cold (`cm_step_mv` 99, against 42 at most before). Fix: sense and refresh caps 0.2 pF each:
   66.6 mV there (signoff sim mod_dc, ss_cold, +-0.5 V, +0.9 FS), settled by cycle 10.
+
+## Second OTA for bandwidth (cells/ota.spice, layout/int2.py)
+
+- **The second integrator missed 25 MHz at two crossings and 30 MHz at tt (R34).** Extracted,
+  lowgain 2: 26.8 MHz at tt, 21.3 at ff_rc_high and 21.9 at tt_rc_high. Cause: the 50/2 um
+  input pair put 0.50 pF of gate on each summing node, beside Cf2 = 0.6 pF, so the charge-return
+  phase (feedback factor 0.26) had little bandwidth to spend. Fix: the pair 40/1 um (0.19 pF a
+  gate, W/L 40 for 7% more gm), dummies to match, and the tail, pair, source and sink rows next to
+  each other so the folding nodes are short (their wiring 37.2 -> 33.4 fF). Extracted: 37.0-105.4
+  MHz and 63.9-69.8 deg at the four corners, 27.8-125.2 MHz and 63.0-70.2 deg at the six
+  crossings, at no more current (signoff run int2.toml and signoff sim at the crossings,
+  2026-12-25). Tries that missed, schematic at tt: a 20/1 um pair gave 39.8 MHz but 61.0 deg in
+  the hold phase, whose feedback factor then rises to 0.73 and puts the crossing near the
+  folding-node pole; 20/0.6 um 55.3 deg; 60/1 and 80/1 um 57.6-57.7 deg at lowgain 1 (their own
+  capacitance adds lag); 10 uA more cascode current bought 1.3-1.6 deg for 20 uA; a crossed
+  2 x 25 fF output load gave 4 deg but cost 16% of the lowgain-2 bandwidth (ff_rc_high about
+  23 MHz extracted). The folding node's capacitance, mostly the sources' own drain, limits the
+  margin: 20 fF there costs 2.6 deg.
