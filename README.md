@@ -95,20 +95,20 @@ swing_low_supply at ff_cold, 1.62 V, +-0.9 FS, the last milestone's one miss, is
 336.9-439.7 mV.
 
 The main job at typical (`signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.8 --at
-fsr=0 --at vin_fs=0.9 -j 1`, the command that `make` runs, on a copy of the cells and decks of
-commit 902a281, alone on the machine, 2026-12-25):
+fsr=0 --at vin_fs=0.9 -j 1`, the command that `make` runs, on the cells and decks of commit
+e527d1a, alone on the machine, 2026-12-25):
 
 | figure | value |
 |---|---|
-| decoded value, +0.9 FS input, +-0.5 V range | 0.896154 FS (error 0.38 % FS) |
+| decoded value, +0.9 FS input, +-0.5 V range | 0.896635 FS (error 0.34 % FS) |
 | engages of the extra capacitor; cycles with it in | 4; 89 |
 | decisions against the held v2 (>= 5 mV; >= 50 mV) | 0; 0 |
-| peak of v1; of v2 | 462.3 mV; 456.4 mV |
-| 50 dB edges of the second OTA | -951.3 mV, +951.3 mV |
-| swing margin (edge less peak, worst integrator) | 489.0 mV |
-| supply power over the settled window | 0.987 mW |
-| Newton iterations; time points (rejected) | 77,604; 15,261 (198) |
-| time | 115 s on one core, alone on the machine (from the deck's start to its last file) |
+| peak of v1; of v2 | 459.5 mV; 471.7 mV |
+| 50 dB edges of the first OTA; of the second | +-963.0 mV; +-973.7 mV |
+| swing margin (edge less peak, worst integrator) | 502.1 mV |
+| supply power over the settled window | 1.164 mW (0.987 before the first OTA's mend) |
+| Newton iterations; time points (rejected) | 77,701; 15,261 (196) |
+| time | 126 s on one core, alone on the machine (from the deck's start to its last file) |
 
 `signoff sim` judges every row of the bench against the one run it makes, so the rows written for
 other inputs (half_scale_quiet, half_scale_offset) read "missed" in its output at 0.9 FS, and
@@ -136,18 +136,28 @@ switched at the decision; now p1d rises 2.2-3.7 ns after p1:
 The comparator has no memory of its own (0 of 6 memory tests wrong at every corner, under gear
 before the mend and in both runs after it). Its kickback acts after the decision. No cycle was
 left undecided in either run at any corner after the mend. The dynamic offsets after the mend
-are the ones the model will take.
+are the ones the model will take. comp_kick was not rerun on the mended OTAs of this milestone's
+last change (e527d1a).
 
 Outside CI:
 
-- Crossings of the ranges: [doc/crossings.md](doc/crossings.md) (`make crossings CROSS_J=2`,
-  2026-12-23): every block's rows and budgets hold at the six crossings except the extracted
-  integrator's bandwidth at lowgain 2 with R and C high (21.3 MHz at ff, 21.9 at tt, against 25).
-- Detector under 300 mismatch samples at ss_hot, 105 C (`make det300 DET_TEMPS=105 DET_J=4`,
-  2026-12-23, commit d6141b9's cells and det_mc): detector_margin worst 192.2 mV (sample 6; mean
-  256.0, sigma 17.8; none under 150), detector_hysteresis worst 326.8 mV: all 300 met. The
-  -40 C half of the target (`DET_TEMPS=-40,105`) was not run here, for time; CI's 30 samples run
-  at both temperatures.
+- Crossings of the ranges: [doc/crossings.md](doc/crossings.md) (`make crossings CROSS_J=4`,
+  on the cells of commit e527d1a, 2026-12-25): every block's rows and budgets hold at the six
+  crossings, none missed. The first integrator's loop crosses at 37.4-70.3 MHz with its OTA's
+  noise at 0.13-0.22 nV^2; the extracted second integrator at lowgain 2 at 27.8-115.5 MHz
+  (21.3 MHz at ff_rc_high before its mend).
+- Detector under 300 mismatch samples at ss_hot, at -40 C and at 105 C (`make det300 DET_J=4`,
+  on the cells of commit e527d1a, 2026-12-25, 600 runs in 3,294 s four at a time): all met. The
+  worst of each temperature, from the run's `values.csv`:
+
+  | row | temperature | worst | sample | mean | sigma |
+  |---|---|---|---|---|---|
+  | detector_margin (at least 100 mV) | -40 C | 579.3 mV | 57 | 621.7 | 12.8 |
+  | detector_margin | 105 C | 216.6 mV | 6 | 275.5 | 16.5 |
+  | detector_hysteresis (at least 50 mV) | -40 C | 292.2 mV | 78 | 308.9 | 6.9 |
+  | detector_hysteresis | 105 C | 326.5 mV | 78 | 343.9 | 6.7 |
+
+  Before the second OTA's mend (cells of d6141b9, 105 C only): detector_margin worst 192.2 mV.
 
 ## Run cost and CI time
 
