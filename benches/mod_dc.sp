@@ -123,11 +123,13 @@ rf_bl xf_ota.cmc f_bl 1k
 + v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(e_op) v(e_on) v(e_xp) v(e_xn)
 + v(f_op) v(f_on) v(f_xp) v(f_xn)
 * with the steps placed by phi1's corners, a loose trtol 40, chgtol 1e-14 and abstol 10 na keep
-* the decisions at two-thirds of the iterations; xmu 0.4 damps trapezoidal ringing (doc/failures.md)
+* the decisions at two-thirds of the iterations; xmu 0.4 damps trapezoidal ringing (design
+* failures, modulator runs)
 .options method=trap xmu=0.4 abstol=1e-8 trtol=40 chgtol=1e-14 klu
 .control
-* ramp, 3 us of rst, 150 cycles
-tran 40n 62.7u
+* ramp, 3 us of rst, 150 cycles; steps of at most 20 ns: the first 40 ns step into a quiet p2
+* flipped the comparator's held sr latch at ss_cold
+tran 40n 62.7u 0 20n
 rusage all
 if length(time) < 100
   echo "error: the transient stopped early"

@@ -54,7 +54,7 @@ cgsn gsn 0 11.68f
 * time-step control as in benches/mod_dc.sp
 .options method=trap xmu=0.4 abstol=1e-8 trtol=40 chgtol=1e-14 klu
 .control
-tran 40n 62.7u
+tran 40n 62.7u 0 20n
 rusage all
 if length(time) < 100
   echo "error: the transient stopped early"

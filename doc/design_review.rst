@@ -293,10 +293,16 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        p1d's rise, its inputs and supply still (tt, 1.62 V, +0.5 FS: one bit against -51 mV).
        Mended: a corner on phi1's top at 3 ns restarts fine steps over p1d's rise (1,200-2,900
        iterations a run); itl4 6 did not help (failure notes). None in the 48 modulator runs of
-       the CI of 902a281
+       the CI of 902a281. In the CI of 896faca, at ss_cold, 1.62 V, +0.5 FS, the NAND SR latch
+       flipped 65 ns into p2 through its floating stack node, and the StrongARM turned over in the
+       step after p1d's rise, which comes past the 3 ns corner there (``gross_errors`` 1). Mended:
+       an SR latch with no series stack, cross-coupled keepers set and reset by single devices
+       (``cells/comparator.spice``); the NAND's stacks swapped, tried first, lost two bits at
+       ff_cold, 1.98 V (failure notes). The StrongARM's turn-over after p1d's late rise is not
+       removed; ``gross_errors`` catches it
      - rows gross_errors, gross_errors_low_supply, gross_errors_half_scale,
        gross_errors_half_offset, swing_low_supply, CI; the 14.2 us, 20.5 us and 15.26 us reruns
-       (failure notes)
+       and the saved reruns of the CI of 896faca (failure notes); ``comp_tb`` at the crossings
    * - F3
      - The whole CI ran past CI's 120-minute limit: 56 modulator runs of 11-14 minutes eight side
        by side (33 at ff_cold, 1.98 V), and signoff runs dc_error's and swing_low_supply's inputs

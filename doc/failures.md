@@ -675,3 +675,57 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   2 x 25 fF output load gave 4 deg but cost 16% of the lowgain-2 bandwidth (ff_rc_high about
   23 MHz extracted). The folding node's capacitance, mostly the sources' own drain, limits the
   margin: 20 fF there costs 2.6 deg.
+
+## Comparator's SR latch (cells/comparator.spice)
+
+- **In the CI of 896faca the comparator lost two bits at ss_cold (F2).** half_scale_quiet's run
+  (ss_cold, 1.62 V, +0.5 FS, +-0.5 V) gave `gross_errors` 1; the other 47 modulator runs gave no
+  decision against 5 mV or more. The run's deck, saved whole (ngspice on a copy, 2026-12-25):
+  cycle 80 decided right on a held v2 of -76.1 mV, and 65 ns into p2 the NAND SR latch flipped in
+  one 2.46 ns step with both of its inputs inactive (sn, rn 1.62 V) and no edge anywhere; cycle
+  101 decided right on +38.3 mV, and the StrongARM latch turned over in the 1.8 ns step after
+  p1d's rise, which comes about 4.5 ns after phi1 rises at ss_cold, past the 3 ns corner. In the
+  held state the NAND latch's stack node under its high output floats, held only by an off
+  device and the kit's leakage: in that run it ranged from -0.37 to 2.40 V, beyond both rails.
+  Tries on that run and on the runs that the first try broke (copies of the CI's run decks with
+  the latch replaced, one ngspice each, up to five at a time; Newton iterations from `rusage`):
+
+  | SR latch | ss_cold, 1.62 V, +0.5 FS, +-0.5 V | ff_cold, 1.98 V, +0.9 FS, +-0.5 V / +-1.0 V | tt, 1.8 V, +0.9 FS |
+  |---|---|---|---|
+  | NAND, cross-coupled gates on the bottom nfets (CI of 896faca) | 2 against 76.1 and 38.3 mV (88,367) | 0 / 0 | 77,701 |
+  | NAND, sn and rn on the bottom nfets, so the stack nodes sit at vss while it holds | 0 (88,394) | 1 against 437.6 mV / 1 against 444.1 mV | 78,069 |
+  | cross-coupled keepers set and reset by single devices, no stack | 0 (86,258) | 0 / 0 (90,796 / 92,364) | 77,420 |
+
+  The second try was stopped after 22 of the 48 modulator runs (`signoff sim
+  signoff/estam.toml mod_dc -j 4`): both misses were bits decided right at the detector's engage
+  and lost in the 0.4 ns step over p1's fall, with the q side's stack node, now floating while sn
+  was low, kicked to -0.50 V by sn's fall. Fix: the last (`cells/comparator.spice`): set and
+  reset by a 1/0.18 um nfet on one side and a 2/0.15 um pfet on the other, the state held by
+  0.42/0.5 um keepers, so no node of the latch floats. `comp_tb` at the six crossings of `make
+  crossings`: every +-1 mV and +-100 mV decision right, delay at 1 mV 0.56-1.21 ns (0.58-1.24
+  before). mod_dc at ss_cold, every row's inputs (`signoff sim signoff/estam.toml mod_dc --corner
+  ss_cold -j 4`, 16 runs): `gross_errors` 0 in all, 85,717-87,370 iterations; one decision
+  against 12.1 mV (ss_cold, 1.62 V, +0.505 FS, +-1.0 V, cycle 84; next note). The StrongARM's
+  turn-over after p1d's late rise was not seen again in these runs, but its cause, long steps
+  over p1d's rise at ss_cold, is not removed: `gross_errors` stays gated at 0 on every run and
+  catches it.
+- **The held latch still flipped 65.7-65.9 ns into p2 (F2).** That decision against 12.1 mV,
+  saved whole: the keeper latch decided right and flipped 65.9 ns into p2, in one 2.38 ns step
+  after a 23.3 ns one, with every input of it still; cycle 80 of the CI's run flipped the NAND
+  latch at the same instant (65.7 ns, 2.46 ns after 24.1 ns). It is where the steps, doubling
+  from phi2's edge, first reach the 40 ns largest step. The same two runs with Sparse in place of
+  KLU: the NAND latch's clean to 45 us, the keeper latch's flipped at 16.4955 us, again 65.8 ns
+  into p2, so the solver is not the cause. With steps of at most 20 ns (`tran 40n 62.7u 0 20n`)
+  both were clean (copies of the run decks, one ngspice each, 2026-12-25):
+
+  | run | largest step 40 ns: flips, Newton iterations | 20 ns |
+  |---|---|---|
+  | ss_cold, 1.62 V, +0.5 FS, +-0.5 V, NAND latch, to 45 us | 2, 63,261 | 0, 63,662 |
+  | ss_cold, 1.62 V, +0.505 FS, +-1.0 V, keeper latch, to 36.9 us | 1, 51,217 | 0, 51,912 |
+  | tt, 1.8 V, +0.9 FS, +-0.5 V (the main job), keeper latch | 0, 77,420 | 0, 79,244 |
+  | ff_cold, 1.98 V, +0.9 FS, +-0.5 V, keeper latch | 0, 90,796 | 0, 93,405 |
+
+  Fix: 20 ns in both modulator decks. mod_dc at tt, every row's inputs (`signoff sim
+  signoff/estam.toml mod_dc --corner tt -j 4`, 16 runs): no decision against 5 mV or more,
+  75,493-80,302 iterations. Open (budget only): the run at 1.8 V, +-1.0 V, -0.9 FS took 80,302,
+  0.4 % over the 80,000 budget at tt.
