@@ -261,7 +261,7 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - The bandwidth lever as first written left no margin at the crossings: the second
        integrator lost about 20% from its corners to the R,C-high crossings
      - medium
-     - the first OTA's load set for a crossing of 42.5 MHz at its slowest corner (37.4 MHz at the
+     - the first OTA's load set for a crossing of 42.7 MHz at its slowest corner (37.4 MHz at the
        slowest crossing); the second OTA's pair 40/1 um: 37.0 MHz at its slowest corner, 27.8 at
        its slowest crossing; ``make crossings`` holds ota1_ugbw, ota2_ugbw and noise_ota_nv2
      - rows ota1_ugbw, ota2_ugbw, CI; ``make crossings`` (doc/crossings.md)
@@ -298,8 +298,11 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        step after p1d's rise, which comes past the 3 ns corner there (``gross_errors`` 1). Mended:
        an SR latch with no series stack, cross-coupled keepers set and reset by single devices
        (``cells/comparator.spice``); the NAND's stacks swapped, tried first, lost two bits at
-       ff_cold, 1.98 V (failure notes). The StrongARM's turn-over after p1d's late rise is not
-       removed; ``gross_errors`` catches it
+       ff_cold, 1.98 V (failure notes). The same flip 65.9 ns into p2 with the new latch, where
+       the steps first reach 40 ns, went with steps of at most 20 ns in both modulator decks
+       (400-2,600 more iterations a run). None in the 48 modulator runs of the CI of cd4d2a3.
+       The StrongARM's turn-over after p1d's late rise is not removed; ``gross_errors`` catches
+       it
      - rows gross_errors, gross_errors_low_supply, gross_errors_half_scale,
        gross_errors_half_offset, swing_low_supply, CI; the 14.2 us, 20.5 us and 15.26 us reruns
        and the saved reruns of the CI of 896faca (failure notes); ``comp_tb`` at the crossings
@@ -312,5 +315,7 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        ``estam.steps``); the probe's DC runs 3.7 times cheaper; det_mc 44 % cheaper; the stability
        benches' CMFB transient at 20 ns steps, not 0.5 ns; then the decks of R11, R21, R25 and
        R26: the CI of 902a281 took 1,426 s on 8 cores. Options that cut more (bypass, clocks
-       without breakpoints, reltol 2e-3) change the results (failure notes)
+       without breakpoints, reltol 2e-3) change the results (failure notes). With the mended
+       OTAs and the 20 ns largest step (F2) the CI of cd4d2a3 took 1,815 s, and one tt run
+       80,302 iterations, 0.4 % over the 80,000 budget (open, on the pending list)
      - README, Run times; ``tests/test_steps.py``

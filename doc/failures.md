@@ -686,7 +686,8 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   101 decided right on +38.3 mV, and the StrongARM latch turned over in the 1.8 ns step after
   p1d's rise, which comes about 4.5 ns after phi1 rises at ss_cold, past the 3 ns corner. In the
   held state the NAND latch's stack node under its high output floats, held only by an off
-  device and the kit's leakage: in that run it ranged from -0.37 to 2.40 V, beyond both rails.
+  device and the kit's leakage: in that run the two stack nodes ranged from -0.38 to 2.40 V,
+  beyond both rails.
   Tries on that run and on the runs that the first try broke (copies of the CI's run decks with
   the latch replaced, one ngspice each, up to five at a time; Newton iterations from `rusage`):
 
@@ -696,7 +697,7 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   | NAND, sn and rn on the bottom nfets, so the stack nodes sit at vss while it holds | 0 (88,394) | 1 against 437.6 mV / 1 against 444.1 mV | 78,069 |
   | cross-coupled keepers set and reset by single devices, no stack | 0 (86,258) | 0 / 0 (90,796 / 92,364) | 77,420 |
 
-  The second try was stopped after 22 of the 48 modulator runs (`signoff sim
+  The first try (the stacks swapped) was stopped after 22 of the 48 modulator runs (`signoff sim
   signoff/estam.toml mod_dc -j 4`): both misses were bits decided right at the detector's engage
   and lost in the 0.4 ns step over p1's fall, with the q side's stack node, now floating while sn
   was low, kicked to -0.50 V by sn's fall. Fix: the last (`cells/comparator.spice`): set and
@@ -727,5 +728,8 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
 
   Fix: 20 ns in both modulator decks. mod_dc at tt, every row's inputs (`signoff sim
   signoff/estam.toml mod_dc --corner tt -j 4`, 16 runs): no decision against 5 mV or more,
-  75,493-80,302 iterations. Open (budget only): the run at 1.8 V, +-1.0 V, -0.9 FS took 80,302,
-  0.4 % over the 80,000 budget at tt.
+  75,493-80,302 iterations. In the CI of cd4d2a3 (48 mod_dc runs, eight side by side): no
+  decision against 5 mV or more in any run; 75,493-80,302 iterations a run at tt, 79,434-80,262
+  at ss_hot, 87,271-88,677 at ss_cold, 82,885-94,852 at ff_cold; the whole CI 1,815 s. Open
+  (budget only): the run at tt, 1.8 V, +-1.0 V, -0.9 FS took 80,302, 0.4 % over the 80,000
+  budget at tt; on the pending list.
