@@ -27,13 +27,13 @@ xb1n opi op vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 as=0.145 ad=0.145 
 xb1p opi op vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xb2n rn opi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xb2p rn opi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* sr latch: keepers set and reset by single devices, no series stack (a nand latch's stack
-* node floated, and the decks' long steps flipped the latch through it)
+* sr latch: keepers set and reset by single devices; no series stack, whose node floated
+* beyond the rails in the nand latch
 xt1 qb omi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xt2 q sn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xt3 q opi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xt4 qb rn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* keepers: long and narrow, so the set and reset devices win by about ten to one
+* keepers: w/l 0.84, against 5.6 (nfet) and 13 (pfet) for set and reset
 xk1n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xk1p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xk2n qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

@@ -294,7 +294,7 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        Mended: a corner on phi1's top at 3 ns restarts fine steps over p1d's rise (1,200-2,900
        iterations a run); itl4 6 did not help (failure notes). None in the 48 modulator runs of
        the CI of 902a281. In the CI of 896faca, at ss_cold, 1.62 V, +0.5 FS, the NAND SR latch
-       flipped 65 ns into p2 through its floating stack node, and the StrongARM turned over in the
+       flipped 65 ns into p2 with its inputs still, and the StrongARM turned over in the
        step after p1d's rise, which comes past the 3 ns corner there (``gross_errors`` 1). Mended:
        an SR latch with no series stack, cross-coupled keepers set and reset by single devices
        (``cells/comparator.spice``); the NAND's stacks swapped, tried first, lost two bits at
