@@ -42,7 +42,7 @@ signoff: layout
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "=== $$c: the benches' run time as a sum ($$j at a time)"; \
 	  $(PYTHON) tools/ci_budget.py build/signoff/$$n/spec $$j || status=1; done; \
 	echo "=== the modulator runs' Newton iterations by corner"; \
-	$(PYTHON) tools/run_counts.py build/signoff/estam/spec mod_dc mod_swing || status=1; \
+	$(PYTHON) tools/run_counts.py build/signoff/estam/spec mod_dc mod_swing agree || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:

@@ -47,11 +47,11 @@ def flip_point(v, bits):
     return float(np.mean(thr)), int(wrong.min())
 
 
-def cycles(d):
-    """One entry per decision after rst (kind -1 left out): held v2, decision, kind, delay, and
-    the kick, v2d - v2r taken from its value at the held instant: its largest size while p1 is
-    high, its value at the decision instant (the latch's outputs apart by half the supply) and
-    what is left at the next cycle's held instant."""
+def clocked(d):
+    """Each decision's clocking from a record: the held instants (p1's rise), p1 at half supply,
+    p1's fall, phi2's rises, the kinds, the decisions (read mid-p2), whether the latch split
+    before phi2 and when (phi2's rise where it did not), and the time axis. Every cycle, rst's
+    included."""
     t = d["time"]
     vdd = float(d["vddp"][-1])
     if not vdd > 1.0:
@@ -75,31 +75,61 @@ def cycles(d):
         raise m.MeasureError("the cycle kinds are not whole numbers from -1 to 6")
     bits = m.to_bits(m.sample_at(t, d["dbit"], edges + SAMPLE_OFFSET), vdd / 2)
     splits = m.crossings(t, np.abs(d["lat"]), vdd / 2, +1)
-    kick = d["v2d"] - d["v2r"]
-    k_held = m.sample_at(t, kick, t_held)
     n = edges.size
-    t_dec, peak, carry = np.empty(n), np.empty(n), np.full(n, np.nan)
+    t_dec = np.empty(n)
     split = np.zeros(n, bool)
     for i in range(n):
         inside = splits[(splits > t_held[i]) & (splits < edges[i])]
         split[i] = inside.size > 0
         t_dec[i] = inside[0] if inside.size else edges[i]
+    return {"t": t, "edges": edges, "t_held": t_held, "t_mid": t_mid, "t_fall": t_fall,
+            "kind": kind, "bits": bits, "t_dec": t_dec, "split": split}
+
+
+def decisions(d):
+    """One entry per decision after rst (kind -1 left out), from a record of the d slice alone:
+    held v2, decision, kind, delay, and whether the latch split before phi2."""
+    k = clocked(d)
+    keep = k["kind"] >= 0
+    if not np.any(keep):
+        raise m.MeasureError("no cycle after rst")
+    return {
+        "held": m.sample_at(k["t"], d["v2d"], k["t_held"])[keep],
+        "bits": k["bits"][keep],
+        "kind": k["kind"][keep],
+        "delay": (k["t_dec"] - k["t_mid"])[keep],
+        "split": k["split"][keep],
+    }
+
+
+def cycles(d):
+    """One entry per decision after rst (kind -1 left out): held v2, decision, kind, delay, and
+    the kick, v2d - v2r taken from its value at the held instant: its largest size while p1 is
+    high, its value at the decision instant (the latch's outputs apart by half the supply) and
+    what is left at the next cycle's held instant."""
+    k = clocked(d)
+    t, t_held, t_fall, t_dec = k["t"], k["t_held"], k["t_fall"], k["t_dec"]
+    kick = d["v2d"] - d["v2r"]
+    k_held = m.sample_at(t, kick, t_held)
+    n = k["edges"].size
+    peak, carry = np.empty(n), np.full(n, np.nan)
+    for i in range(n):
         w = (t >= t_held[i]) & (t <= t_fall[i])
         peak[i] = np.max(np.abs(kick[w] - k_held[i])) if np.any(w) else 0.0
         if i + 1 < n:
             carry[i] = k_held[i + 1] - k_held[i]
-    keep = kind >= 0
+    keep = k["kind"] >= 0
     if not np.any(keep):
         raise m.MeasureError("no cycle after rst")
     return {
         "held": m.sample_at(t, d["v2d"], t_held)[keep],
-        "bits": bits[keep],
-        "kind": kind[keep],
+        "bits": k["bits"][keep],
+        "kind": k["kind"][keep],
         "kick_peak": peak[keep],
         "kick_dec": (m.sample_at(t, kick, t_dec) - k_held)[keep],
         "kick_carry": carry[keep],
-        "delay": (t_dec - t_mid)[keep],
-        "split": split[keep],
+        "delay": (t_dec - k["t_mid"])[keep],
+        "split": k["split"][keep],
     }
 
 

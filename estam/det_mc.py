@@ -59,6 +59,50 @@ def figures(d):
     }
 
 
+# the window's ramps in benches/det_mc.sp (and benches/model_det.sp): (start, end, near rises,
+# side, level) with v2 in V; near is read on a 10 ns grid
+RAMPS = ((2e-6, 62e-6, True, +1, "vh_pos_mv"), (65e-6, 125e-6, False, +1, "vl_pos_mv"),
+         (128e-6, 188e-6, True, -1, "vh_neg_mv"), (191e-6, 251e-6, False, -1, "vl_neg_mv"))
+# near's state between the ramps: (time, high)
+RESTS = ((1.9e-6, False), (64.9e-6, True), (127.9e-6, False), (190.9e-6, True), (252.9e-6, False))
+SUPPLY_AT = 1e-6
+
+
+def window_levels(d):
+    """The window's engage and release levels (mV of v2, magnitudes) from a record of det_mc's
+    ramps (columns near, v2d, vddw), read as the deck reads them: near in its state between the
+    ramps, one clean crossing of half the supply in each ramp, v2 interpolated there."""
+    t = np.asarray(d["time"], float)
+    near = np.asarray(d["near"], float)
+    v2d = np.asarray(d["v2d"], float)
+    vdd = float(m.sample_at(t, d["vddw"], [SUPPLY_AT])[0])
+    if not vdd > 1.0:
+        raise m.MeasureError(f"window: supply {vdd:.3f} V at {1e6 * SUPPLY_AT:g} us")
+    th = vdd / 2
+    for at, high in RESTS:
+        if (float(m.sample_at(t, near, [at])[0]) > th) != high:
+            raise m.MeasureError(f"window: near is {'low' if high else 'high'} at {1e6 * at:g} us "
+                                 f"between the ramps")
+    out = {}
+    for t0, t1, rises, side, name in RAMPS:
+        w = (t >= t0 - 1e-12) & (t <= t1 + 1e-12)
+        tw, nw, vw = t[w], near[w], v2d[w]
+        if tw.size < 2:
+            raise m.MeasureError(f"window: no record of the ramp {1e6 * t0:g}-{1e6 * t1:g} us")
+        q = nw > th
+        flips = np.nonzero(q[1:] != q[:-1])[0]
+        if flips.size != 1 or q[0] == rises:
+            raise m.MeasureError(f"window: no single clean crossing of near in the ramp "
+                                 f"{1e6 * t0:g}-{1e6 * t1:g} us ({name})")
+        i = flips[0] + 1
+        f = (th - nw[i - 1]) / (nw[i] - nw[i - 1])
+        v = vw[i - 1] + f * (vw[i] - vw[i - 1])
+        if side * v <= 0:
+            raise m.MeasureError(f"window: {name} crossed at v2 = {1e3 * v:.1f} mV, not of sign {side:+d}")
+        out[name] = 1e3 * abs(v)
+    return out
+
+
 def main(argv):
     if argv:
         print(f"error: no arguments expected, got {' '.join(argv)}", file=sys.stderr)

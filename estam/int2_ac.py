@@ -5,13 +5,13 @@ Run by signoff once for each corner and condition, in the project's root, as
 """
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from estam import measure as m
+from estam.ngrun import NGSPICE_ERROR, BenchError, main as ngspice_main, run as ngspice_run  # noqa: F401
 
 CELL = "int2"
 BROKEN = "int2_brk"
@@ -20,13 +20,6 @@ TEMPLATE = Path("benches/int2_ac.sp")
 FIXTURES = ("bias", "comparator", "window", "schmitt", "tg", "inv")
 MOS_MODEL = re.compile(r"(^|_)(n|p)fet|^(n|p)mos", re.I)
 NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4}
-NGSPICE_ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
-                           r"no such vector|undefined parameter|unable to open|could not find|"
-                           r"too (few|many) parameters", re.I)
-
-
-class BenchError(Exception):
-    pass
 
 
 # netlists
@@ -289,34 +282,19 @@ def deck(template, fields):
     return text
 
 
-def run():
-    run_dir = Path(env("SIGNOFF_DIR"))
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    vdd = float(env("SIGNOFF_VDD"))
-    lowgain = int(float(env("SIGNOFF_LOWGAIN")))
-    text, moved = broken_netlist(Path(netlist).read_text(), fixture_cells("."))
+def measure(run_dir, header, netlist, vdd, vcm, vrefp, vrefn, lowgain, root="."):
+    """Figures of one int2_ac run in run_dir, at the corner of the header, on the netlist's int2."""
+    run_dir = Path(run_dir)
+    text, moved = broken_netlist(Path(netlist).read_text(), fixture_cells(root))
     (run_dir / "int2_brk.spice").write_text(text)
     print("info: gates moved " + ", ".join(f"{n} {c}" for n, c in moved.items()), file=sys.stderr)
     fields = {"header": header, "cells": run_dir / "int2_brk.spice", "vdd": vdd,
-              "vcm": float(env("SIGNOFF_VCM")), "vrefp": float(env("SIGNOFF_VREFP")),
-              "vrefn": float(env("SIGNOFF_VREFN")), **levels(lowgain, vdd)}
+              "vcm": vcm, "vrefp": vrefp, "vrefn": vrefn, **levels(lowgain, vdd)}
     path = run_dir / "int2_ac.sp"
-    path.write_text(deck(TEMPLATE.read_text(), fields))
+    path.write_text(deck(Path(root, TEMPLATE).read_text(), fields))
     for old in run_dir.glob("p[12]_*.dat"):
         old.unlink()
-    minutes = 25
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, capture_output=True, text=True,
-                              timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran over {minutes} minutes")
-    except OSError as e:
-        raise BenchError(f"cannot run ngspice: {e}")
-    log = done.stdout + done.stderr
-    (run_dir / "int2_ac.log").write_text(log)
-    bad = [line.strip() for line in log.splitlines() if NGSPICE_ERROR.search(line)]
-    if done.returncode or bad:
-        raise BenchError(f"ngspice (exit {done.returncode}): {bad[0] if bad else 'see int2_ac.log'}")
+    log, _ = ngspice_run(run_dir, path.name)
     for line in log.splitlines():
         if line.startswith("info:"):
             print(line, file=sys.stderr)
@@ -326,18 +304,14 @@ def run():
     return fig
 
 
+def run():
+    return measure(env("SIGNOFF_DIR"), env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"),
+                   float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VCM")), float(env("SIGNOFF_VREFP")),
+                   float(env("SIGNOFF_VREFN")), int(float(env("SIGNOFF_LOWGAIN"))))
+
+
 def main(argv):
-    if argv:
-        print(f"error: no arguments expected, got {' '.join(argv)}", file=sys.stderr)
-        return 2
-    try:
-        fig = run()
-    except (BenchError, m.MeasureError) as e:
-        print(f"error: {e}", file=sys.stderr)
-        return 1
-    for k, v in fig.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return ngspice_main(argv, run, (BenchError, m.MeasureError))
 
 
 if __name__ == "__main__":

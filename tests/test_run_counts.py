@@ -81,3 +81,17 @@ def test_missing_bench_or_log_fails(tmp_path):
 def test_corner_names_from_the_limits():
     os.chdir(ROOT)
     assert rc.corner_names() == NAMES
+
+
+def test_agreement_bench_log(tmp_path):
+    spec = str(tmp_path)
+    d = os.path.join(spec, "agree", "ff_cold_fsr_0_vin_fs_0.9")
+    os.makedirs(d)
+    for n, body in (("command.log.cmd", ""), ("agree_mod.log", LOG.format(tot=9, it=91234, pts=17001))):
+        with open(os.path.join(d, n), "w") as f:
+            f.write(body)
+    assert "| agree | ff_cold | 1 | 91,234 | 91,234 | 17,001 |" in rc.table(spec, ["agree"], NAMES)
+    with open(os.path.join(d, "run.log"), "w") as f:
+        f.write(LOG.format(tot=9, it=5, pts=6))
+    with pytest.raises(rc.CountError):
+        rc.table(spec, ["agree"], NAMES)

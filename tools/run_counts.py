@@ -1,5 +1,6 @@
 """Newton iterations and time points of a bench's runs, by corner, from the run folders that a
-finished signoff run leaves (each run's run.log holds ngspice's `rusage all` after its transient).
+finished signoff run leaves (each run's run.log, or agree_mod.log for the agreement bench's
+modulator, holds ngspice's `rusage all` after its transient).
 
     python3 tools/run_counts.py build/signoff/estam/spec BENCH [BENCH ...]
 
@@ -15,6 +16,7 @@ import ci_budget
 
 LIMITS = "signoff/estam.limits.toml"
 COUNTS = {"iterations": "Transient iterations", "points": "Transient timepoints"}
+LOGS = ("run.log", "agree_mod.log")
 
 
 class CountError(Exception):
@@ -58,9 +60,10 @@ def bench_table(spec, bench, names):
         raise CountError(f"{bdir} is not a folder")
     out = {}
     for rdir in ci_budget.run_folders(bdir):
-        log = os.path.join(rdir, "run.log")
-        if not os.path.isfile(log):
-            raise CountError(f"{rdir}: no run.log")
+        logs = [os.path.join(rdir, n) for n in LOGS if os.path.isfile(os.path.join(rdir, n))]
+        if len(logs) != 1:
+            raise CountError(f"{rdir}: need one of {', '.join(LOGS)}, found {len(logs)}")
+        log = logs[0]
         with open(log, errors="replace") as f:
             c = counts(f.read(), log)
         out.setdefault(corner_of(os.path.basename(rdir), names), []).append(
