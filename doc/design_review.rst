@@ -3,8 +3,8 @@ Design review
 
 Each finding of the plan's review (R0-R10), of the second review of the plan (cases 1-3), of
 the review of the first transistor modulator (R11-R20), of the review of the corners and the drawn
-second integrator (R21-R26), of the review of the noise budget (R31-R34; R27-R30 concern the model,
-not built yet), and of the project's own runs (F1-F3), with its severity, the fix or the reason
+second integrator (R21-R26), of the review of the model and the run plan (R27-R30), of the review
+of the noise budget (R31-R34), and of the project's own runs (F1-F4), with its severity, the fix or the reason
 for none, and the test or run here that covers it. "Schematic" is the kit's transistors, MIM
 capacitors and poly resistors with estimated wire loads; "extracted" is the drawn second
 integrator's netlist from Magic with its capacitance. "CI" is the whole ``signoff run`` whose
@@ -229,6 +229,47 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
      - the settled window from cycle 15 to 142, runs of 150 cycles; swing peaks and engages still
        from rst's fall
      - ``estam.measure.settled_window``, ``tests/test_measure.py``; dc_error, CI
+   * - R27
+     - A single triangular window cannot decide the 0.5% FS agreement row: on the ideal loop from
+       reset, windows from cycle 10, 15 or 20 decode 0.89-0.91 FS with errors spanning up to 0.8%
+       FS
+     - high
+     - the agreement bench ``agree`` decodes both records with the first integrator's residue
+       removed, u = [sum(w y) + 2 (sum of x1 over the second 64 cycles - sum over the first 64)] /
+       4160 (``model/decode.py``; the transistors' x1 = 3.5 v1 / vref, v1 read mid-p1), the model
+       noiseless; the raw triangular decodes printed beside. In the CI of a3918f8: 0.049-0.079 %
+       FS at the four corners, the raw decodes 0.14-0.38 % FS apart
+     - row model_agreement, CI; ``tests/test_model_decode.py`` (within 0.01% FS on the ideal loop
+       over 0.89-0.91 FS, and the raw decode's spread), ``tests/test_agree.py`` (the transistor
+       record's reading on synthetic records of known input)
+   * - R28
+     - The run plan's caps could not give a 45-minute CI; the model and the flow add to it
+     - medium
+     - the model and the agreement bench each simulate their blocks once a corner (the OTAs'
+       transfer, crossings, slew and ``.noise``; the comparator's thresholds; the detector's
+       levels), and the agreement bench one modulator run a corner; the README carries the CI's
+       time as a sum. The CI of a3918f8 took 2,736 s on 8 cores, within the 80 minutes set with the
+       model (the model bench 321 s a corner on average, the agreement bench 585 s)
+     - CI time and ``tools/ci_budget.py``, README
+   * - R29
+     - The model's noise missed the first OTA's folded thermal noise
+     - high
+     - the model adds per sample ((Cs1 + Cd1)/Cs1)^2 times the summing node's variance from
+       ``.noise`` over 10 kHz-1 GHz (the first OTA's devices, integration phase) and the in-band
+       flicker from the 1 Hz-10 kHz spectrum separately, and prints both terms with the closed
+       form S_w (pi/2) f_c beside (S_w at 1 MHz, f_c the loop crossing). In the CI of a3918f8
+       the check read 0.95-1.04 at every corner in both ranges; in the +-0.5 V range the closed
+       form gave 0.061-0.100 nV^2 against 0.062-0.108 from ``.noise``
+     - rows model_folded_check and model_folded_check_hi (0.8-1.2), CI;
+       ``tests/test_model_noise.py``
+   * - R30
+     - Two of the model's self-checks were set against figures a correct model misses (the
+       textbook SQNR; +3 dB when kT/C doubles)
+     - low
+     - the ideal loop bit for bit against an independent loop; the in-band quantization noise
+       falling 15 +- 1 dB per doubling of the OSR; the floor's move when kT/C doubles against
+       10 log10((2k + o + q)/(k + o + q)) from the model's printed terms
+     - ``tests/test_model_loop.py``, ``tests/test_model_spectrum.py``, ``tests/test_model_noise.py``
    * - R31
      - The first OTA's noise is about three times its share of the noise budget: the OTA devices'
        share of the summing nodes' noise, in band plus folded over the OSR, times 2.25, gave
@@ -253,10 +294,11 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
    * - R33
      - The model's closed form for the folded part counted beta twice
      - medium
-     - no closed form here: the folded part is the summing node's integrated noise over the OSR,
-       and ``ugbw_mhz`` is the loop gain's crossing; the model (next issue) takes both from the
-       bench
-     - the model's own check, not built yet (pending: model)
+     - the folded part is the summing node's integrated noise over the OSR, and ``ugbw_mhz`` is
+       the loop gain's crossing; the model takes the summing node's spectrum from ``.noise`` and
+       prints the closed form S_w (pi/2) f_c beside, with f_c that crossing (no second beta)
+     - rows model_folded_check and model_folded_check_hi (the in-band noise that the model
+       measures from its bitstream with that source alone, over noise_folded_nv2, 0.8-1.2), CI
    * - R34
      - The bandwidth lever as first written left no margin at the crossings: the second
        integrator lost about 20% from its corners to the R,C-high crossings
@@ -319,3 +361,14 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        OTAs and the 20 ns largest step (F2) the CI of cd4d2a3 took 1,815 s, and one tt run
        80,302 iterations, 0.4 % over the 80,000 budget (open, on the pending list)
      - README, Run times; ``tests/test_steps.py``
+   * - F4
+     - Under the modulator decks' options the comparator's decisions within 0.5-1.8 mV of its
+       threshold (about 3 mV at ff_cold) are not in order with the held v2, so a threshold read
+       at the first flip jumps by up to 3 mV between readings; the model asks for 0.2 mV
+     - low
+     - the model's bench reads each threshold as the input above which as many tests lie as were
+       decided +1 (``estam.model_comp``), which stays inside the scattered band; the scatter is
+       not in the model, and 0.2 mV is not reached (open, failure notes). The thresholds are
+       0.1-1.7 mV: the loop suppresses them, and the agreement row holds with them
+     - bench ``model`` (its ``model_comp`` runs), row model_agreement, CI;
+       ``tests/test_model_comp.py``

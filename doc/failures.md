@@ -733,3 +733,47 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   at ss_hot, 87,271-88,677 at ss_cold, 82,885-94,852 at ff_cold; the whole CI 1,815 s. Open
   (budget only): the run at tt, 1.8 V, +-1.0 V, -0.9 FS took 80,302, 0.4 % over the 80,000
   budget at tt; on the pending list.
+
+## Model and its block benches (model/, estam/model_ota.py, estam/model_comp.py, estam/agree.py)
+
+- **The folded-noise check could not read a source of its own size.** With only the first OTA's
+  folded white noise on (0.1-0.3 nV^2 in band), the in-band noise of the bitstream less that of
+  the same input and seed without it read 0.93-1.25 of the source on the example parameters:
+  the difference of two noise estimates of about the quantization noise's size, each with the
+  scatter of 512 band bins. Fix: the source at 16 times its variance against the same input and
+  seed without it, then divided by 16 (`model/figures.py`): 1.00-1.02 there. Rows
+  `model_folded_check` and `model_folded_check_hi` (0.8-1.2) hold it at every corner.
+- **A floating source's DC sweep fell back to gmin stepping at almost every point.** The OTAs'
+  transfer sweep (`benches/model_gain.sp`) first swept a floating voltage source between the
+  fixture's two inputs, as mod_dc's edge probe does: under signoff's start-up (`ngbehavior=hsa`)
+  it took 138 s at tt, 14 s without hsa. Fix: the fixture driven from one grounded source through
+  voltage-controlled sources. mod_dc's edge probe still sweeps floating sources; whether it pays
+  the same was not tried.
+- **The slew measurement refused an OTA that did not slew.** It takes the rate of the largest
+  step that the switches pass and requires a step 0.7 times as large to change at least 0.85 times
+  as fast (a linear step changes 0.7 times as fast). At ss_hot the second OTA's smaller step
+  reached 0.89-0.90 (the first required 0.9, lowered to 0.85); with the planted fault
+  `int1_unit_small` (lighter loads) the first OTA's reached 0.82 and the bench stopped. Fix: the
+  bench reports the largest step's rate and says in its log when it is only a lower bound (a lower
+  slew rate gives the model more settling error, not less).
+- **The held v2 of the comparator's bench missed its targets by up to 4 mV.** The stimulus set
+  v1 from the drawn ratios (v2 += 7/12 v1 - y/6). Cause: the extracted integrator's step, fitted
+  on a tt run, is v2 += 0.5778 v1 - 0.1666 y + 0.0013 y' - 0.0011 v2 (y' the bit before). Fix:
+  the stimulus uses the fitted step; the figures use the held values themselves, so the fit only
+  decides where the tests land.
+- **The comparator's threshold jumped by up to 3 mV between readings.** Under the modulator
+  decks' options (trap, trtol 40, chgtol 1e-14) decisions within 0.5-1.8 mV of the threshold at
+  tt and ss_cold, and about 3 mV at ff_cold, are not in order with the held v2, and comp_kick's
+  `flip_point` went to one end of that band (ff_cold: -3.24 / -0.26 mV after -400 / +400 mV).
+  Fix: the threshold is read as the input above which as many tests lie as were decided +1, which
+  stays inside the band (ff_cold: -1.73 / +0.88 mV). Open: the 0.2 mV the model aims at is not
+  reached; the scatter itself is not in the model. The comp_kick table in the README predates
+  both OTA mends and the new SR latch: comp_kick's trap part rerun at tt on today's cells gives
+  +0.10 / +2.17 / -0.25 mV (static, after -400, after +400), 1.2-1.4 mV from its row.
+- **The first model faults tried did not move the model's row.** The first OTA's input pair at
+  w=10 l=0.15 (1.5 um^2, 67 times smaller) raised the in-band flicker from 0.085 to 0.68 nV^2
+  only (the kit's flicker at l = 0.15 grows far less than 1/(W L)): 78.35 dB at tt, met. The pair
+  at w=1 l=1 stopped the OTA (no loop crossing in int1_ac: a crash, not a catch). The CMFB sinks
+  at w=0.6 l=0.15 (400 times smaller): flicker 1.06 nV^2, 76.4-76.5 dB at tt and ss_hot, met.
+  Chosen: the first integrator's capacitors drawn with the second's unit (`int1_unit_small`):
+  kT/C five times larger, 74.7 dB at tt (76.4 at ss_cold), so the row misses.
