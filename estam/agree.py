@@ -64,11 +64,11 @@ def decodes(bits, x1):
 
 
 def run():
-    run_dir = Path(model_bench.env("SIGNOFF_DIR"))
-    header, netlist = model_bench.env("SIGNOFF_HEADER"), model_bench.env("SIGNOFF_NETLIST")
-    fsr = int(float(model_bench.env("SIGNOFF_FSR")))
-    vin = float(model_bench.env("SIGNOFF_VIN_FS"))
-    vref = float(model_bench.env("SIGNOFF_VREFP")) - float(model_bench.env("SIGNOFF_VREFN"))
+    run_dir = Path(ngrun.env("SIGNOFF_DIR"))
+    header, netlist = ngrun.env("SIGNOFF_HEADER"), ngrun.env("SIGNOFF_NETLIST")
+    fsr = int(float(ngrun.env("SIGNOFF_FSR")))
+    vin = float(ngrun.env("SIGNOFF_VIN_FS"))
+    vref = float(ngrun.env("SIGNOFF_VREFP")) - float(ngrun.env("SIGNOFF_VREFN"))
     # the model's parameters from this corner's block benches
     params = model_bench.gather(run_dir, header, netlist)
     # the transistors

@@ -3,7 +3,6 @@
 Run by signoff once for each corner and condition, in the project's root, as
     python3 -m estam.int2_ac
 """
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from estam import measure as m
-from estam.ngrun import NGSPICE_ERROR, BenchError, main as ngspice_main, run as ngspice_run  # noqa: F401
+from estam.ngrun import BenchError, env, main as ngspice_main, run as ngspice_run
 
 CELL = "int2"
 BROKEN = "int2_brk"
@@ -256,12 +255,6 @@ def figures(run_dir):
 
 
 # the run
-
-def env(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def levels(lowgain, vdd):

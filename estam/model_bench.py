@@ -9,19 +9,10 @@ $SIGNOFF_DIR/params.json, prints every parameter with its unit to stderr, then r
 prints sndr_lo_db, sndr_hi_db, sndr_m1_db and the noise terms.
 """
 import json
-import os
 import sys
 from pathlib import Path
 
-
-from estam.ngrun import BenchError
-
-
-def env(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise BenchError(f"{name} is not set")
-    return value
+from estam.ngrun import BenchError, env
 
 
 def gather(run_dir, header, netlist):

@@ -7,10 +7,7 @@ It prints the figures as `name = number`, writes model_comp.json into $SIGNOFF_D
 non-zero with the reason when a run fails or a figure cannot be judged.
 """
 import json
-import os
-import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +17,7 @@ from estam import det_mc as dm
 from estam import measure as m
 from estam import ngrun
 from estam.int2_ac import deck
-from estam.ngrun import BenchError
+from estam.ngrun import BenchError, env
 
 ROOT = Path(__file__).resolve().parent.parent
 COMP_TEMPLATE = ROOT / "benches" / "model_comp.sp"
@@ -233,13 +230,6 @@ def measure(run_dir, header, netlist):
     for k in DET_KEYS:
         log(f"info: detector {k} = {det[k]:.2f} mV")
     return {"comparator": {k: comp[k] for k in COMP_KEYS}, "detector": det}
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def main(argv=()):

@@ -55,13 +55,10 @@ SLEW_AGREE = 0.85
 def mim_units(text, cell):
     """{frozenset of the two nets: [(w, l, count)]} of the MIM units in subcircuit `cell` of a
     netlist, flattened to the kit's devices, and the set of its nets."""
-    try:
-        subckts, _ = int2_ac.parse(text)
-        if cell not in subckts:
-            raise BenchError(f"the netlist holds no subcircuit {cell}")
-        elements = int2_ac.flatten(subckts, cell)
-    except int2_ac.BenchError as e:
-        raise BenchError(str(e)) from e
+    subckts, _ = int2_ac.parse(text)
+    if cell not in subckts:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    elements = int2_ac.flatten(subckts, cell)
     units, nets = {}, set()
     for name, nodes, model, params in elements:
         nets.update(nodes)
@@ -318,13 +315,6 @@ def run_int1(folder, header, netlist, fsr):
     return fig, f, psd
 
 
-def fill(template, fields):
-    try:
-        return int2_ac.deck(template, fields)
-    except int2_ac.BenchError as e:
-        raise BenchError(str(e)) from e
-
-
 def measure(run_dir, header, netlist):
     """caps_pf, ota1, ota2, noise_fsr0 and noise_fsr1 of the parameter set at the header's corner."""
     run_dir = Path(run_dir, "model_ota")
@@ -356,7 +346,7 @@ def measure(run_dir, header, netlist):
         try:
             fig = int2_ac.measure(folder, header, netlist, lv["vdd"], lv["vcm"], lv["vrefp"], lv["vrefn"],
                                   lg, root=ROOT)
-        except int2_ac.BenchError as e:
+        except BenchError as e:
             raise BenchError(f"int2_ac lowgain {lg}: {e}") from e
         fc2[lg] = fig["ugbw_mhz"]
         say(f"info: int2_ac lowgain {lg}: {time.monotonic() - t0:.1f} s; loop crossing {fc2[lg]:.4g} MHz (p2), "
@@ -374,7 +364,7 @@ def measure(run_dir, header, netlist):
                                  for k, (w, l) in enumerate(sizes)),
               "unit_lets": "\n".join(f"let cu{k} = -imag(i(vu{k}))/w" for k in range(len(sizes))),
               "unit_vecs": " ".join(f"cu{k}" for k in range(len(sizes)))}
-    Path(folder, "model_gain.sp").write_text(fill((ROOT / GAIN).read_text(), fields))
+    Path(folder, "model_gain.sp").write_text(int2_ac.deck((ROOT / GAIN).read_text(), fields))
     for old in folder.glob("*.dat"):
         old.unlink()
     log, sec = ngrun.run(folder, "model_gain.sp")
@@ -408,7 +398,7 @@ def measure(run_dir, header, netlist):
               "pwl_an": pwl(lv["vcm"], [-x / 2 for x in steps(STEP1_V)]),
               "pwl_bp": pwl(lv["vcm"], [x / 2 for x in steps(STEP2_V)]),
               "pwl_bn": pwl(lv["vcm"], [-x / 2 for x in steps(STEP2_V)])}
-    Path(folder, "model_slew.sp").write_text(fill((ROOT / SLEW).read_text(), fields))
+    Path(folder, "model_slew.sp").write_text(int2_ac.deck((ROOT / SLEW).read_text(), fields))
     Path(folder, "slew.dat").unlink(missing_ok=True)
     log, sec = ngrun.run(folder, "model_slew.sp")
     say(f"info: model_slew: {sec:.1f} s; " + "; ".join(ln[6:] for ln in log.splitlines() if ln.startswith("info:")))
@@ -440,13 +430,6 @@ def measure(run_dir, header, netlist):
         f"(fsr 1: {fig1[1]['ugbw_p1_mhz']:.4g} MHz); slew {slew[1]:.4g} V/us")
     say(f"info: ota2 crossings {fc2[0]:.4g}, {fc2[1]:.4g}, {fc2[2]:.4g} MHz (lowgain 0, 1, 2); "
         f"slew {slew[2]:.4g} V/us")
-    for name in ("ota1", "ota2"):
-        say(f"info: {name}.vo_v = [{', '.join(f'{x:.5g}' for x in out[name]['vo_v'])}] V")
-        say(f"info: {name}.vsum_v = [{', '.join(f'{x:.5g}' for x in out[name]['vsum_v'])}] V")
-    for r in (0, 1):
-        n = out[f"noise_fsr{r}"]
-        say(f"info: noise_fsr{r}.f_hz = [{', '.join(f'{x:.5g}' for x in n['f_hz'])}] Hz")
-        say(f"info: noise_fsr{r}.psd_v2_per_hz = [{', '.join(f'{x:.5g}' for x in n['psd_v2_per_hz'])}] V^2/Hz")
     say(f"info: model_ota took {time.monotonic() - start:.1f} s")
     return out
 
@@ -468,9 +451,9 @@ def main(argv):
         print(f"error: no arguments expected, got {' '.join(argv)}", file=sys.stderr)
         return 2
     try:
-        run_dir = int2_ac.env("SIGNOFF_DIR")
-        out = measure(run_dir, int2_ac.env("SIGNOFF_HEADER"), int2_ac.env("SIGNOFF_NETLIST"))
-    except (BenchError, int2_ac.BenchError, m.MeasureError) as e:
+        run_dir = ngrun.env("SIGNOFF_DIR")
+        out = measure(run_dir, ngrun.env("SIGNOFF_HEADER"), ngrun.env("SIGNOFF_NETLIST"))
+    except (BenchError, m.MeasureError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     Path(run_dir, "model_ota.json").write_text(json.dumps(out, indent=1))

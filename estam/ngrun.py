@@ -1,4 +1,5 @@
 """ngspice runs of the command benches: one deck in its folder, its log beside it."""
+import os
 import re
 import subprocess
 import sys
@@ -14,6 +15,14 @@ LEVELS = ("vdd", "vcm", "vrefp", "vrefn")
 
 class BenchError(Exception):
     pass
+
+
+def env(name):
+    """A SIGNOFF_ variable of the command bench's run; fails when it is unset or empty."""
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
 
 
 def run(folder, deck, minutes=25):

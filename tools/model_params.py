@@ -9,12 +9,15 @@ Each row is one figure or parameter with its unit; the OTAs' mid-swing gain is t
 static transfer about vo = 0, and their swing where its incremental gain falls through 50 dB.
 """
 import json
-import math
 import os
 import re
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from estam import measure as m          # noqa: E402
+from estam import model_ota             # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 ROWS = [
@@ -43,45 +46,31 @@ class TableError(Exception):
     """A parameter set that cannot be tabulated."""
 
 
-def incremental_gain(ota):
+def table_of(ota):
+    """(vo, vsum) of an OTA's transfer; fails unless vo rises over 5 or more points and the
+    summing node falls as it does."""
     vo = np.asarray(ota["vo_v"], float)
     vs = np.asarray(ota["vsum_v"], float)
     if vo.ndim != 1 or vo.shape != vs.shape or vo.size < 5 or np.any(np.diff(vo) <= 0):
         raise TableError("an OTA's transfer is not an increasing table of 5 or more points")
-    dvs = np.diff(vs)
-    if np.any(dvs >= 0):
+    if np.any(np.diff(vs) >= 0):
         raise TableError("an OTA's summing node does not fall as its output rises")
-    return 0.5 * (vo[1:] + vo[:-1]), np.diff(vo) / -dvs
+    return vo, vs
 
 
 def mid_gain_db(ota):
-    """20 log10 of the transfer's slope on the segment that holds vo = 0."""
-    vm, g = incremental_gain(ota)
-    vo = np.asarray(ota["vo_v"], float)
-    k = int(np.searchsorted(vo, 0.0)) - 1
-    if not 0 <= k < g.size:
-        raise TableError("an OTA's transfer does not reach vo = 0")
-    return 20 * math.log10(g[k])
+    """The transfer's gain at mid-swing (estam.model_ota's reading)."""
+    return model_ota.mid_gain_db(*table_of(ota))
 
 
 def swing(ota, limit_db=50.0):
     """(negative, positive) output where the incremental gain falls through limit_db on each side
-    of mid-swing, interpolated in dB between the segments' midpoints."""
-    vm, g = incremental_gain(ota)
-    db = 20 * np.log10(g)
-    k0 = int(np.argmin(np.abs(vm)))
-    if db[k0] < limit_db:
-        raise TableError(f"an OTA's gain is below {limit_db:g} dB at mid-swing")
-    ends = []
-    for step in (-1, 1):
-        k = k0
-        while 0 <= k + step < g.size and db[k + step] >= limit_db:
-            k += step
-        if not 0 <= k + step < g.size:
-            raise TableError(f"an OTA's table ends before its gain falls to {limit_db:g} dB")
-        a, b = k, k + step
-        ends.append(float(vm[a] + (db[a] - limit_db) / (db[a] - db[b]) * (vm[b] - vm[a])))
-    return ends[0], ends[1]
+    of mid-swing: estam.measure's clipping edges, segment by segment (vx = -vsum)."""
+    vo, vs = table_of(ota)
+    try:
+        return tuple(float(e) for e in m.gain_edges(vo, -vs, limit_db, span=1))
+    except m.MeasureError as e:
+        raise TableError(str(e)) from e
 
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
