@@ -12,7 +12,7 @@ all: run
 
 # the decoded value, engage count, decision errors, swing margin and supply power
 run: layout
-	signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.8 --at fsr=$(FSR) --at vin_fs=$(VIN_FS) -j 1
+	signoff sim signoff/estam.toml mod_dc --corner tt --at vdd=1.8 --at temp=27 --at fsr=$(FSR) --at vin_fs=$(VIN_FS) -j 1
 
 test: pytest signoff
 

@@ -4,13 +4,13 @@ Design review
 Each finding of the plan's review (R0-R10), of the second review of the plan (cases 1-3), of
 the review of the first transistor modulator (R11-R20), of the review of the corners and the drawn
 second integrator (R21-R26), of the review of the model and the run plan (R27-R30), of the review
-of the noise budget (R31-R34), and of the project's own runs (F1-F4), with its severity, the fix or the reason
-for none, and the test or run here that covers it. "Schematic" is the kit's transistors, MIM
-capacitors and poly resistors with estimated wire loads; "extracted" is the drawn second
-integrator's netlist from Magic with its capacitance. "CI" is the whole ``signoff run`` whose
-table stands in the README; other runs name their command. Severity: high (a binding row fails or
-cannot be judged), medium (a budget or a margin is missed, or a row could pass wrongly), low
-(cost or clarity).
+of the noise budget (R31-R34), and of the project's own runs (F1-F5), with its severity, the fix
+or the reason for none, and the test or run here that covers it. "Schematic" is the kit's
+transistors, MIM capacitors, poly resistors and the bias cell's n+ diffusion resistor with
+estimated wire loads; "extracted" is the drawn second integrator's netlist from Magic with its
+capacitance. "CI" is the whole ``signoff run`` whose table stands in the README; other runs name
+their command. Severity: high (a binding row fails or cannot be judged), medium (a budget or a
+margin is missed, or a row could pass wrongly), low (cost or clarity).
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +372,9 @@ cannot be judged), medium (a budget or a margin is missed, or a row could pass w
        0.1-1.7 mV: the loop suppresses them, and the agreement row holds with them
      - bench ``model`` (its ``model_comp`` runs), row model_agreement, CI;
        ``tests/test_model_comp.py``
+   * - F5
+     - Swing missed at fast transistors and passives, 1.62 V, 105 C (-30.9 mV): the poly beta
+       multiplier gave 14.9 uA
+     - high
+     - n+ diffusion resistor, not the plan's poly: 11.8 uA, 71.9 mV
+     - row swing_fast_hot, CI

@@ -777,3 +777,29 @@ failure whose fix is not done yet; it also stands in `signoff/pending` where it 
   at w=0.6 l=0.15 (400 times smaller): flicker 1.06 nV^2, 76.4-76.5 dB at tt and ss_hot, met.
   Chosen: the first integrator's capacitors drawn with the second's unit (`int1_unit_small`):
   kT/C five times larger, 74.7 dB at tt (76.4 at ss_cold), so the row misses.
+
+## Bias current at the fast, hot corner (cells/bias.spice)
+
+- **Swing missed at the fast transistors and passives, 1.62 V, 105 C** (row swing_fast_hot,
+  `signoff sim signoff/estam.toml mod_dc --corner ff_cold --at temp=105 --at vdd=1.62` on commit
+  dbc56e6): -30.9 mV at +-1.0 V and -30.6 mV at +-0.5 V, -0.9 FS; the first OTA's 50 dB edge
+  497 mV against v1's 527.8 mV peak, the second's 511 mV against v2's 519.7 mV. The crossings'
+  benches at that corner (`signoff sim tools/crossings.toml BENCH --corner
+  ff_hot_low_supply_rc_low`, same commit): det_mc's clip margin 57.1 mV against the 100 mV of
+  row detector_margin, bias_start's current 14.9 uA against the 10 uA the OTAs were sized for.
+  Cause: the beta multiplier's current goes as 1/(mu R^2); the high-resistance poly's +0.05 %/K
+  offsets little of the mobility's fall with temperature, and its -15 % at res low adds. Every
+  OTA current is a copy of it, and each device of the output stacks needs more headroom. The
+  locked corners never combine fast transistors, 105 C and 1.62 V. Fix (commit 50456b7): the
+  resistor in n+ diffusion (the kit's model: +0.14 %/K, 120 +- 12 ohm/sq over the corners).
+  The same runs on that commit: 11.8 uA, 71.9 mV worst on the row (the CI of 50456b7 agrees),
+  edges 601 and 611 mV, clip margin 164.9 mV. The plan named a poly resistor (design review
+  F5).
+- **A dc sweep after a transient lost the bias** (ngspice 45). With the diffusion resistor every
+  edge probe stopped at that corner: mid-swing gain 38 dB in mod_dc and 22.9 dB in det_mc, the
+  output common mode at 1.2-1.3 V. Cause: in a dc sweep that follows a transient, the junction
+  diodes of the kit's diffusion resistor (D elements) carry 1.35 uA at 0.11 V reverse where op
+  and tran give 0.38 nA (the bias cell alone at that corner: tran, op, then a sweep of an
+  unrelated source), and the bias current moves; why ngspice does so was not traced. Without the
+  transient, or after `reset`, the sweep agrees with op and tran, and so does op after a
+  transient. Fix: `reset` before the dc parts of mod_dc.sp and det_mc.sp.
