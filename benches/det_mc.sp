@@ -231,8 +231,8 @@ end
 set cmcs = "$&cmcset"
 set dcmcs = "$&dcmc"
 set vocs = "$&vocset"
-* (b) DC, hold phase p1 (the sources' dc values); the window's sources to 0 V (see above); reset,
-* else the dc sweep starts from the diodes' transient state (the bias resistor's junctions leak)
+* (b) DC, hold phase p1 (the sources' dc values); the window's sources to 0 V (see above); reset:
+* after a transient, ngspice's dc sweep gives the bias resistor's junction diodes microamps
 reset
 alter @vsup[dc] = 0
 alter @vrp[dc] = 0

@@ -156,8 +156,7 @@ wrdata mod_dc.dat phi2 rst bs gs p1 v1d v2d v1c v2c vcmn vddp isup vinfs fsr
 * window about each 50 dB edge; the unpowered modulator fails plain newton at every dc point, so go
 * straight to gmin stepping; the default reltol, since the edge is read from differences of
 * microvolts at x
-* reset: else the dc sweeps start from the diodes' transient state (the bias resistor's junctions
-* then leak microamps)
+* reset: after a transient, ngspice's dc sweep gives the bias resistor's junction diodes microamps
 reset
 option noopiter reltol=1e-3
 let vcmv = @ve_cm[dc]
