@@ -74,4 +74,4 @@ def test_a_failed_run_is_a_miss_at_its_corner_only():
 
 def test_corners_of_the_config():
     c = x.corners_of(os.path.join(ROOT, "tools", "crossings.toml"))
-    assert "ff_hot_low_supply_rc_low" in c and "int1_ac" not in c and len(c) == 7
+    assert "ff_hot_low_supply" in c and "ff_hot_low_supply_rc_low" in c and "int1_ac" not in c and len(c) == 7
