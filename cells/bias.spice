@@ -8,7 +8,7 @@ xm2a pb nb nr vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 p
 xm2b pb nb nr vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm2c pb nb nr vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xm2d pb nb nr vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* n+ diffusion, not poly: +0.14 %/k and a +-10 % spread keep ib from rising at hot and low r
+* n+ diffusion, not poly (+0.14 %/k, +-10 %): ib holds at hot, low r; wide against cd error; l sets 9.93 ua
 xr1 nr vss vss sky130_fd_pr__res_generic_nd w=1.41 l=102
 * outputs: copies of xm3, 10 ua each
 xmo1 ib1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
