@@ -269,7 +269,9 @@ printed it, against the budget of 80 minutes with the model (2,736 s in the CI o
 2026-12-25, with four modulator runs fewer, on a machine that ran the pace deck below 1.56 times
 as fast). Of it, 3,346 s were `signoff run signoff/estam.toml` (450 s of them the two planted
 faults), 92 s `signoff run signoff/int2.toml`, and about 640 s the set-up, the tests, the layout
-and the measurement below.
+and the measurement below. The CI of 24bf9c2 (same runs, same tables) took **4,968 s**, 2.8
+minutes over the budget (open, `signoff/pending`): the machine ran the pace deck below in 169 s
+alone that time.
 
 Simulations at a time, measured by `tools/jobs.py` in that CI (30 us of `mod_dc` at tt, copies
 side by side):
@@ -337,13 +339,15 @@ as much again, plus its modulator run.
 ## Open items
 
 `signoff/pending` (printed at the end of every CI run) lists what is not met or not built yet: the
-stretch row swing_reduction, the tt iteration budget, the count of modulator runs, the decimator's
-rows, the decimator, the logic fault and the datasheet. Open items of milestones 0.2 and 0.3:
+stretch row swing_reduction, the tt iteration budget, the count of modulator runs, the CI time, the
+decimator's rows, the decimator, the logic fault and the datasheet. Open items of milestones 0.2 and
+0.3:
 
 | item | state |
 |---|---|
 | stretch row swing_reduction | missed (CI of 50456b7, as in that of cd4d2a3): at +-1.0 V, 1.0 FS, v2 peaks 413.9 mV with adaptation (one engage) and 446.1 mV without, a cut of 7.21 %; at +-0.5 V, 1.0 FS, v2 peaks 272.2 mV with no engage, a cut of 0.00 %; against at least 30 %; a stretch row gates nothing; cause not studied yet (in the CI of 902a281, before the mended OTAs, v2 peaked 1,716 and 1,720 mV at +-1.0 V) |
 | iteration budget at tt | one mod_dc run (1.8 V, +-1.0 V, -0.9 FS) took 80,028 Newton iterations in the CI of 50456b7 (80,302 in the CI of cd4d2a3), 0.04 % over the 80,000 budget, since the 20 ns largest step; the CI's time is within its budget |
+| CI time | 4,968 s in the CI of 24bf9c2, 2.8 minutes over the 80 minutes with the model; 4,077 s in the CI of 50456b7 with the same runs; the machine's pace deck took 169 s and 96.5 s alone in those CIs |
 | count of modulator runs | 52 full-modulator transients in the CI of 50456b7 against the architecture's 48: the four more are row swing_fast_hot's; that CI took 4,077 s, within its 80 minutes |
 | StrongARM turn-over after p1d's late rise (F2) | in the CI of 896faca at ss_cold a decided StrongARM latch turned over in the long step after p1d's rise, which comes past phi1's 3 ns corner there; not seen since, and its cause is not removed; `gross_errors` (gated at 0 on every run) catches it |
 | excursions at 0.92 FS (R12) | v2 peaks 0.655 V at ss_hot, 1.62 V, with clean decisions (failure notes); cause not found |
